@@ -1,0 +1,32 @@
+# ensign-upmix: benches, tests and sign-off
+CONFIG := signoff/upmix.toml
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: setup test function bench signoff ci fsm clean
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: setup
+	python3 -m pytest -q tests
+
+# the whole transmitter with the FSM in d_cosim at the typical corner
+function: setup
+	signoff sim $(CONFIG) function --corner tt
+
+# one bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+fsm: setup
+	python3 benches/fsm_bench.py
+
+signoff: setup
+	signoff run $(CONFIG) -j $(JOBS)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+"""Function bench: the last calibration steps on the whole transmitter with the FSM in d_cosim.
+
+The leakage of this corner is measured on the transistors with the bench's baseband offsets
+(+9 mV on I, -14 mV on Q) and a quiet baseband, and the FSM's search around it in Icarus gives the
+reference codes (benches/fsm/replay.py, until the Verilog-A model exists). The transistor run then
+starts the FSM from those codes with Q moved 2 LSB away, through the bench-only wrapper
+benches/fsm/cal_resume.sv: a track slot, steps 2 and 1 in both directions, cal_done. The baseband
+tone starts once the search has ended, and carrier suppression is read from the last 100 ns.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.cal import LEAKAGE_CODES, bench_parameters, measure_leakage, search  # noqa: E402
+from benches.txrun import ROOT, Corner, RunError, run_deck, transmitter  # noqa: E402
+from upmix.transmit import measure_transmit  # noqa: E402
+from upmix.waveform import read_wrdata  # noqa: E402
+
+OFFSET_I = 9e-3
+OFFSET_Q = -14e-3
+RESET_RELEASE = 20e-9
+TONE_START = 1.085e-6
+WINDOW = (TONE_START + 15e-9, TONE_START + 115e-9)
+
+CODE_NODES = [f"code_i{bit}" for bit in range(5, -1, -1)] + [f"code_q{bit}" for bit in range(5, -1, -1)]
+CONTROL_NODES = ["det_en", "det_gain", "det_track", "det_swap", "cmp_clk", "cal_done"]
+
+COSIM = f"""
+* 25 MHz clock and reset release, from 50 ohm with 0.5 ns edges
+vclk sclk 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 19.5n 40n)
+rclk sclk clk 50
+vrst srst 0 pwl(0 0 {RESET_RELEASE * 1e9:.1f}n 0 {RESET_RELEASE * 1e9 + 0.5:.1f}n {{vdd}})
+rrst srst rst_n 50
+
+* calibration FSM in Icarus, bench-only resume wrapper
+afsm_in [clk rst_n cmp_lower] [clk_d rst_n_d lower_d] fsm_in_bridge
+.model fsm_in_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}}
+afsm [clk_d rst_n_d lower_d]
++ [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d swap_d strobe_d done_d]
++ fsm_cosim
+.model fsm_cosim d_cosim simulation="ivlng" sim_args=["cal_resume"]
+afsm_out [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d swap_d strobe_d done_d]
++ [{" ".join(CODE_NODES)}
++ {" ".join(CONTROL_NODES)}]
++ fsm_out_bridge
+.model fsm_out_bridge dac_bridge out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n
+
+* FSM outputs reach tx_top through 50 ohm
+""" + "\n".join(
+    [f"rc{name} {name} {pin} 50" for name, pin in
+     zip(CODE_NODES, [f"ci{b}" for b in range(5, -1, -1)] + [f"cq{b}" for b in range(5, -1, -1)])]
+    + [f"rd{name} {name} {pin} 50" for name, pin in zip(CONTROL_NODES[:5], ["den", "dgn", "dtr", "dsw", "dck"])]
+) + "\n"
+
+
+def code_at_end(wave, prefix, vdd):
+    value = 0
+    for bit in range(6):
+        level = wave[f"v({prefix}{bit})"][-1] / vdd
+        if 0.2 < level < 0.8:
+            raise RunError(f"{prefix}{bit} ends at {level:.2f} of vdd")
+        value |= int(level > 0.5) << bit
+    return value
+
+
+def main():
+    corner = Corner.from_environment()
+    parameters = bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q)
+    phasors = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak")
+    fit, model_i, model_q, _ = search(corner, phasors, LEAKAGE_CODES)
+    start_q = model_q + 2 if model_q + 2 <= 63 else model_q - 2
+    print(f"model_code_i = {model_i}")
+    print(f"model_code_q = {model_q}")
+    print(f"start_code_q = {start_q}")
+
+    (corner.folder / "fsm_start.txt").write_text(f"{model_i} {start_q}\n")
+    image = corner.folder / "cal_resume"
+    build = subprocess.run(["iverilog", "-g2012", "-s", "cal_resume", "-o", str(image),
+                            str(ROOT / "benches/fsm/cal_resume.sv"), str(ROOT / "rtl/cal_fsm.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0 or not image.is_file():
+        raise RunError(f"iverilog failed: {build.stdout}{build.stderr}")
+
+    body = transmitter(dict(parameters, abb=0.063, tbb=TONE_START), dut_codes=False) + COSIM
+    saved = " ".join(f"v({node})" for node in CODE_NODES + ["cal_done", "cmp_lower", "det_track", "det_swap", "cmp_clk"])
+    run_deck(corner, "function", body, f"""
+save v(rf_out) {saved}
+tran 10p {WINDOW[1] * 1e9:.0f}n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata function_wave v(rf_out) {saved}
+""")
+    wave = read_wrdata(corner.folder / "function_wave")
+    final_i = code_at_end(wave, "code_i", corner.vdd)
+    final_q = code_at_end(wave, "code_q", corner.vdd)
+    done_at = wave.time[wave["v(cal_done)"] > corner.vdd / 2]
+    if done_at.size == 0 or done_at[0] > TONE_START:
+        raise RunError("cal_done did not rise before the baseband tone started")
+    spectrum = measure_transmit(wave.time, wave["v(rf_out)"], *WINDOW)
+
+    print(f"final_code_i = {final_i}")
+    print(f"final_code_q = {final_q}")
+    print(f"cal_done_us = {done_at[0] * 1e6:.3f}")
+    print(f"code_error_lsb = {max(abs(final_i - model_i), abs(final_q - model_q))}")
+    print(f"cs_dbc = {spectrum.carrier_suppression_dbc:.3f}")
+    print(f"sbr_db = {spectrum.sideband_rejection_db:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+* ensign-upmix gain and compression, whole transmitter, detector disabled
+.include spice/tx_top.sp
+.include spice/iq_mixer.sp
+.include benches/tx_drive.inc
+.include benches/tx_codes.inc
+
+.param abb=0.063 fb=10e6 tbb=0 off_i=0 off_q=0 alo=0.32 flo=5.25e9
+.param code_i=32 code_q=32 det_en=0 det_gain=0 det_track=0 det_swap=0
+
+vdd vdd 0 {vdd}
+xdut bbi_p bbi_n bbq_p bbq_n loi_p loi_n loq_p loq_n rf_out
++ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ den dgn dtr dsw dck cmp_lower vdd 0 tx_top
+xlow cmp_lower low_n vdd 0 buf_inv
+rload rf_out 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf_out) v(xdut.drv_p) v(xdut.drv_n) v(xdut.xmix.si_p) v(xdut.fi_p) v(xdut.mix_p) v(xdut.xmix.gi_p) i(vdd)
+
+* operating point
+op
+let stage2_ma = 1e3*@n.xdut.xpre.xm2_p.nsg13_lv_nmos[ids]
+echo "stage2_ma = $&stage2_ma"
+let m1_vdsat = @n.xdut.xmix.xcore.xgi.xm1p.nsg13_lv_pmos[vdss]
+let m3_vdsat = @n.xdut.xmix.xti_p.nsg13_lv_pmos[vdss]
+let sw_vdsat = @n.xdut.xmix.xcore.xqi.xs1.nsg13_lv_nmos[vdss]
+echo "m1_vdsat_v = $&m1_vdsat"
+echo "m3_vdsat_v = $&m3_vdsat"
+echo "switch_vdsat_v = $&sw_vdsat"
+
+* rated input, one baseband period after 15 ns of settling
+tran 10p 115n 0 10p
+wrdata rated.txt v(rf_out)
+
+* compression sweep with a 50 MHz tone, one period after 10 ns of settling
+alterparam fb=50e6
+foreach scale 0.5 1 2 3 4 5
+  alterparam abb = {0.063*$scale}
+  reset
+  tran 10p 30n 0 10p
+  wrdata sweep$scale v(rf_out) v(vdd) v(xdut.xmix.si_p) v(xdut.fi_p) v(xdut.mix_p) v(xdut.drv_p)
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+"""Post-processing of the gain bench: gain, sidebands, compression and headroom."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from upmix.linearity import output_p1db  # noqa: E402
+from upmix.transmit import RATED_AVAILABLE_DBM, BOTH_CHANNELS_DB, measure_transmit  # noqa: E402
+from upmix.benchlog import printed_value, read_log  # noqa: E402
+from upmix.waveform import read_wrdata  # noqa: E402
+
+SWEEP_SCALES = ["0.5", "1", "2", "3", "4", "5"]
+SWEEP_TONE = 50e6
+
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log_text = read_log(run)
+
+    rated = read_wrdata(run / "rated.txt")
+    spectrum = measure_transmit(rated.time, rated["v(rf_out)"], 15e-9, 115e-9)
+    gain = spectrum.conversion_gain_db()
+    print(f"gain_db = {gain:.3f}")
+    print(f"gain_both_db = {gain - BOTH_CHANNELS_DB:.3f}")
+    print(f"usb_dbm = {spectrum.upper.power_dbm:.3f}")
+    print(f"image_dbm = {spectrum.image.power_dbm:.3f}")
+    print(f"usb_over_image_db = {spectrum.sideband_rejection_db:.3f}")
+    print(f"rated_cs_dbc = {spectrum.carrier_suppression_dbc:.3f}")
+
+    inputs, outputs, sweeps = [], [], []
+    for scale in SWEEP_SCALES:
+        wave = read_wrdata(run / f"sweep{scale}")
+        tone = measure_transmit(wave.time, wave["v(rf_out)"], 10e-9, 30e-9, baseband_frequency=SWEEP_TONE)
+        inputs.append(RATED_AVAILABLE_DBM + 20 * math.log10(float(scale)))
+        outputs.append(tone.upper.power_dbm)
+        sweeps.append(wave)
+    point = output_p1db(inputs, outputs)
+    print(f"op1db_dbm = {point.output_dbm:.3f}")
+    print(f"ip1db_dbm = {point.input_dbm:.3f}")
+
+    # headroom at the first sweep point that reaches -4 dBm out, else at the largest input
+    reaching = [k for k, level in enumerate(outputs) if level >= -4.0]
+    chosen = reaching[0] if reaching else len(outputs) - 1
+    wave = sweeps[chosen]
+    window = wave.time >= 10e-9
+    m1 = (wave["v(xdut.xmix.si_p)"] - wave["v(xdut.fi_p)"])[window].min() - abs(printed_value(log_text, "m1_vdsat_v"))
+    m3 = (wave["v(vdd)"] - wave["v(xdut.xmix.si_p)"])[window].min() - abs(printed_value(log_text, "m3_vdsat_v"))
+    switch = (wave["v(xdut.mix_p)"] - wave["v(xdut.fi_p)"])[window].min() - printed_value(log_text, "switch_vdsat_v")
+    print(f"headroom_scale = {float(SWEEP_SCALES[chosen]):.2f}")
+    print(f"headroom_output_dbm = {outputs[chosen]:.3f}")
+    print(f"m1_margin_v = {m1:.3f}")
+    print(f"m3_margin_v = {m3:.3f}")
+    print(f"switch_margin_v = {switch:.3f}")
+    print(f"drain_peak_v = {wave['v(xdut.drv_p)'][window].max():.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+"""Whole-transmitter ngspice runs for the command benches (cal, function)."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                temp=float(os.environ["SIGNOFF_TEMP"]),
+                seed=os.environ.get("SIGNOFF_SEED", ""),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            )
+        except KeyError as missing:
+            raise RunError(f"not started by signoff: {missing} is unset") from None
+
+
+def transmitter(parameters, dut_codes=True):
+    """Netlist of tx_top with the bench drive. Every run of one sample shares it, so the
+    mismatch draws line up; only .param values and the control block differ."""
+    lines = [
+        f".include {ROOT}/spice/tx_top.sp",
+        f".include {ROOT}/spice/iq_mixer.sp",
+        f".include {ROOT}/benches/tx_drive.inc",
+    ]
+    if dut_codes:
+        lines.append(f".include {ROOT}/benches/tx_codes.inc")
+    lines.append(".param " + " ".join(f"{key}={value}" for key, value in parameters.items()))
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "xdut bbi_p bbi_n bbq_p bbq_n loi_p loi_n loq_p loq_n rf_out",
+        "+ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5",
+        "+ den dgn dtr dsw dck cmp_lower vdd 0 tx_top",
+        "xlow cmp_lower low_n vdd 0 buf_inv",
+        "rload rf_out 0 50",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(corner, name, body, control):
+    """Writes NAME.sp in the run folder and runs it; returns the log text."""
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / model}" for model in OSDI_MODELS]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"* {name} at {corner.name}\n"
+        f".include {corner.header}\n"
+        f".include {corner.netlist}\n"
+        + body
+        + ".control\n" + control.strip() + "\n.endc\n.end\n"
+    )
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise RunError(f"ngspice stopped with {result.returncode} on {deck}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            raise RunError(f"{deck}: {line.strip()}")
+    return text

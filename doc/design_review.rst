@@ -1,0 +1,103 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had only the specification and the
+plan. Each finding below is a failing case they showed, with its fix and the run that covers it.
+Status says what has been run on this design so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With I = cos, Q = sin, LO_Q = sin and both cells summed with one polarity, the output is the
+       lower sideband, so gain, rejection and suppression read about 30 dB wrong.
+     - serious
+     - The Q cell's outputs are crossed onto the shared load (mixer_core), and the convention is
+       stated once in the datasheet.
+     - gain bench prints both sidebands; the measurement test with I and Q swapped must flip the
+       sign of the rejection
+     - run at tt: upper sideband far above the image (see the datasheet)
+   * - 2
+     - A stacked NMOS Gilbert cell leaves M1 or M3 out of saturation at ss_cold well below the
+       -4 dBm output.
+     - serious
+     - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
+       mode 0.20 V, LO at -3 dBm.
+     - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
+     - built; run at tt and ss_cold
+   * - 3
+     - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
+       falls below the limit.
+     - serious
+     - Budget every current at its lowest corner; stage 2 at least 4 mA a side at ss_cold from a
+       bias that spreads at most 25 %.
+     - gain bench prints the stage 2 current; op1db_dbm at ss_cold
+     - open: the first-cut bias is plain constant-gm (see signoff/pending)
+   * - 4
+     - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
+       off at ff_hot misses 35 dBc and the range shrinks at ss_cold.
+     - serious
+     - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
+     - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
+     - built (trim_dac); LSB printed by the cal bench
+   * - 5
+     - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
+       little and pass 2 starts where both levels saturate.
+     - serious
+     - Two-direction search at every step, swapped double strobe, 14 dB gain step, high gain
+       monotonic to 10 LSB and low gain to 50 LSB.
+     - detector block bench; fsm bench swept over plus or minus 30 LSB
+     - built; fsm bench in CI
+   * - 6
+     - A trial clamped to the present code compares a level with itself, and with ties read as
+       lower the codes run to a rail; a blind detector drove the codes to 63 and 63.
+     - serious
+     - A clamped trial is skipped, a tie is undone, a blind detector leaves the codes at 32.
+     - fsm bench with nulls at 0, 1, 62, 63 and beyond, ties each way, and a blind detector
+     - built; fsm bench in CI
+   * - 7
+     - The function bench started with no held sample, so a dead, stuck or swapped comparator
+       still passed.
+     - serious
+     - The transistor run starts from the model's codes with Q moved 2 LSB away, tracks, then runs
+       steps 2 and 1 in both directions.
+     - function bench; runs with the comparator stuck at each level and with swapped inputs
+     - see the datasheet for the recorded runs
+   * - 8
+     - The one-direction halving search cannot reach some codes (a null at code 3 ends 1 LSB off).
+     - minor
+     - Fixed by the two-direction search of finding 5.
+     - fsm bench with an exhaustive sweep of target codes and an ideal comparator
+     - built; fsm bench in CI
+   * - 9
+     - The cal bench took its codes from the FSM around an ideal detector, so findings 5 to 7 could
+       not show in CI.
+     - serious
+     - The model's detector carries the dead zone, gain step and saturation of the same sample.
+     - cal bench
+     - open: the cal bench uses the detector block bench's figures at tt until the Verilog-A model
+       exists (see signoff/pending)
+   * - 10
+     - At ff_hot the compression sweep swings the stage 2 drains far above vdd.
+     - minor
+     - The gain bench prints the peak drain voltage, and the datasheet states it.
+     - gain bench at ff_hot
+     - printed; not yet run at ff_hot
+   * - 11
+     - The baseband may carry its rated signal during calibration. The detector is not selective,
+       sees a sideband of about 126 LSB, saturates in both gains, every trial is undone and the
+       codes stay at 32, leaving about 23 dBc.
+     - serious
+     - From reset release to cal_done the LO and the baseband source must be on, with the source
+       at its normal common mode and DC offset but no signal. The ports table and the datasheet
+       say so.
+     - the function bench holds the baseband quiet until cal_done; the detector bench's
+       saturation figures show a 126 LSB sideband is beyond both gains
+     - fixed in the documents

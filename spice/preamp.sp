@@ -1,0 +1,37 @@
+* Two-stage class A differential preamplifier with inductor loads
+.subckt preamp mix_p mix_n drv_p drv_n ibn vdd vss
+
+* gate bias: 50 uA diode at the stages' current density
+xdb ibn ibn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xcdb ibn vss cap_cmim w=15u l=15u
+
+* stage 1, 2 mA a side
+xca_p mix_p g1_p cap_cmim w=20u l=20u
+xca_n mix_n g1_n cap_cmim w=20u l=20u
+xra_p ibn g1_p vss rppd w=0.5u l=20u
+xra_n ibn g1_n vss rppd w=0.5u l=20u
+xm1_p k1_p g1_p vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+xm1_n k1_n g1_n vss vss sg13_lv_nmos w=32u l=0.13u ng=8
+* cascodes cut the Cgd path that made the tuned stages oscillate near 7.4 GHz
+xk1_p d1_p vdd k1_p vss sg13_lv_nmos w=32u l=0.13u ng=8
+xk1_n d1_n vdd k1_n vss sg13_lv_nmos w=32u l=0.13u ng=8
+xl1_p vdd d1_p inductor l=2n
+xl1_n vdd d1_n inductor l=2n
+* tuning to 5.25 GHz and a low-Q load for gain near 2
+xc1 d1_p d1_n cap_cmim w=9.7u l=9.7u
+xr1 d1_p d1_n vss rppd w=2u l=12u
+
+* stage 2, 5.5 mA a side
+xcb_p d1_p g2_p cap_cmim w=20u l=20u
+xcb_n d1_n g2_n cap_cmim w=20u l=20u
+xrb_p ibn g2_p vss rppd w=0.5u l=20u
+xrb_n ibn g2_n vss rppd w=0.5u l=20u
+xm2_p k2_p g2_p vss vss sg13_lv_nmos w=88u l=0.13u ng=22
+xm2_n k2_n g2_n vss vss sg13_lv_nmos w=88u l=0.13u ng=22
+xk2_p drv_p vdd k2_p vss sg13_lv_nmos w=88u l=0.13u ng=22
+xk2_n drv_n vdd k2_n vss sg13_lv_nmos w=88u l=0.13u ng=22
+xl2_p vdd drv_p inductor l=1.2n
+xl2_n vdd drv_n inductor l=1.2n
+* tuning to 5.25 GHz with the balun input
+xc2 drv_p drv_n cap_cmim w=13.7u l=13.7u
+.ends preamp

@@ -1,0 +1,138 @@
+"""Output P1dB and third-order intercept."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from upmix.spectrum import Tone, measure_tones
+from upmix.transmit import LO_FREQUENCY, LOAD_OHM
+from upmix.waveform import MeasurementError
+
+TONE_LOW = 6e6
+TONE_HIGH = 7e6
+
+
+def _sweep(*columns) -> list[np.ndarray]:
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    if any(array.ndim != 1 or array.shape != arrays[0].shape for array in arrays):
+        raise MeasurementError("sweep columns differ in length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("non-finite value in the sweep")
+    order = np.argsort(arrays[0], kind="stable")
+    arrays = [array[order] for array in arrays]
+    if np.any(np.diff(arrays[0]) == 0):
+        raise MeasurementError("repeated input power in the sweep")
+    return arrays
+
+
+@dataclass(frozen=True)
+class CompressionPoint:
+    input_dbm: float
+    output_dbm: float
+    small_signal_gain_db: float
+
+
+def output_p1db(input_dbm, output_dbm, small_signal_points: int = 3) -> CompressionPoint:
+    """Small-signal gain is the mean over the lowest inputs."""
+    inputs, outputs = _sweep(input_dbm, output_dbm)
+    if small_signal_points < 1 or inputs.size < small_signal_points + 1:
+        raise MeasurementError(f"{inputs.size} sweep points for {small_signal_points} small-signal points")
+
+    gain = outputs - inputs
+    small_signal_gain = float(np.mean(gain[:small_signal_points]))
+    drop = small_signal_gain - gain
+
+    compressed = np.nonzero(drop[1:] >= 1.0)[0]
+    if compressed.size == 0:
+        raise MeasurementError(f"gain falls at most {drop.max():.2f} dB over the sweep, never 1 dB")
+    index = int(compressed[0]) + 1
+
+    # interpolate in gain drop against input
+    fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
+    input_point = inputs[index - 1] + fraction * (inputs[index] - inputs[index - 1])
+    return CompressionPoint(float(input_point), float(input_point + small_signal_gain - 1.0), small_signal_gain)
+
+
+@dataclass(frozen=True)
+class InterceptFit:
+    oip3_dbm: float
+    iip3_dbm: float
+    fundamental_slope: float
+    im3_slope: float
+
+
+def fit_oip3(input_dbm, fundamental_dbm, im3_dbm, slope_tolerance: tuple[float, float] = (0.2, 0.5)) -> InterceptFit:
+    """Lines of slope 1 and 3 through the sweep, with the free slopes checked."""
+    inputs, fundamentals, products = _sweep(input_dbm, fundamental_dbm, im3_dbm)
+    if inputs.size < 2:
+        raise MeasurementError(f"{inputs.size} sweep points, need at least 2")
+
+    # fixed slopes
+    fundamental_offset = float(np.mean(fundamentals - inputs))
+    im3_offset = float(np.mean(products - 3.0 * inputs))
+    iip3 = (fundamental_offset - im3_offset) / 2.0
+
+    # A sweep that reaches compression or the noise floor bends the
+    # lines, so free slopes far from 1 and 3 stop the fit.
+    fundamental_slope = float(np.polyfit(inputs, fundamentals, 1)[0])
+    im3_slope = float(np.polyfit(inputs, products, 1)[0])
+    if abs(fundamental_slope - 1.0) > slope_tolerance[0] or abs(im3_slope - 3.0) > slope_tolerance[1]:
+        raise MeasurementError(
+            f"slopes {fundamental_slope:.2f} and {im3_slope:.2f}, sweep is not in the small-signal region"
+        )
+    return InterceptFit(iip3 + fundamental_offset, iip3, fundamental_slope, im3_slope)
+
+
+def oip3_single_point(fundamental_dbm: float, im3_dbm: float) -> float:
+    return fundamental_dbm + (fundamental_dbm - im3_dbm) / 2.0
+
+
+def two_tone_frequencies(
+    lo_frequency: float = LO_FREQUENCY, low: float = TONE_LOW, high: float = TONE_HIGH
+) -> tuple[float, float, float, float]:
+    """Output tones and IM3 products in the upper sideband: low tone, high tone, low IM3, high IM3."""
+    return (
+        lo_frequency + low,
+        lo_frequency + high,
+        lo_frequency + 2.0 * low - high,
+        lo_frequency + 2.0 * high - low,
+    )
+
+
+@dataclass(frozen=True)
+class TwoToneSpectrum:
+    low_tone: Tone
+    high_tone: Tone
+    low_im3: Tone
+    high_im3: Tone
+
+    @property
+    def worst_im3(self) -> Tone:
+        if self.low_im3.power_w >= self.high_im3.power_w:
+            return self.low_im3
+        return self.high_im3
+
+    @property
+    def oip3_dbm(self) -> float:
+        """The lower of the two sides, each IM3 product with its nearer tone."""
+        low_side = oip3_single_point(self.low_tone.power_dbm, self.low_im3.power_dbm)
+        high_side = oip3_single_point(self.high_tone.power_dbm, self.high_im3.power_dbm)
+        return min(low_side, high_side)
+
+
+def measure_two_tone(
+    time,
+    output,
+    start: float,
+    stop: float,
+    lo_frequency: float = LO_FREQUENCY,
+    low: float = TONE_LOW,
+    high: float = TONE_HIGH,
+    load_ohm: float = LOAD_OHM,
+    points: int | None = None,
+) -> TwoToneSpectrum:
+    """With 6 and 7 MHz tones a 1 us window holds whole periods of every tone."""
+    tones = measure_tones(time, output, two_tone_frequencies(lo_frequency, low, high), start, stop, load_ohm, points)
+    return TwoToneSpectrum(*tones)
