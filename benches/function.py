@@ -69,8 +69,8 @@ def code_at_end(wave, prefix, vdd):
 def main():
     corner = Corner.from_environment()
     parameters = bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q)
-    phasors = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak")
-    fit, model_i, model_q, _ = search(corner, phasors, LEAKAGE_CODES)
+    phasors, dac_i, dac_q = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak")
+    _, model_i, model_q, _ = search(corner, phasors, dac_i, dac_q)
     start_q = model_q + 2 if model_q + 2 <= 63 else model_q - 2
     print(f"model_code_i = {model_i}")
     print(f"model_code_q = {model_q}")

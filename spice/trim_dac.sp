@@ -30,7 +30,7 @@ xu2 n2 ref vss vss sg13_lv_nmos w=2u l=2u ng=4
 xu3 n3 ref vss vss sg13_lv_nmos w=4u l=2u ng=8
 xu4 n4 ref vss vss sg13_lv_nmos w=8u l=2u ng=16
 xu5 n5 ref vss vss sg13_lv_nmos w=16u l=2u ng=32
-xuf fold_n ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+xuf out_n ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 
 * bit inverters, the inputs arrive inverted from the top-level buffers
 xi0p c0 cn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -47,16 +47,24 @@ xi5p c5 cn5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xi5n c5 cn5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * steering pairs, a set bit sinks its unit from fold_p
-xs0p fold_p c0 n0 vss sg13_lv_nmos w=1u l=0.13u
-xs0n fold_n cn0 n0 vss sg13_lv_nmos w=1u l=0.13u
-xs1p fold_p c1 n1 vss sg13_lv_nmos w=1u l=0.13u
-xs1n fold_n cn1 n1 vss sg13_lv_nmos w=1u l=0.13u
-xs2p fold_p c2 n2 vss sg13_lv_nmos w=1u l=0.13u
-xs2n fold_n cn2 n2 vss sg13_lv_nmos w=1u l=0.13u
-xs3p fold_p c3 n3 vss sg13_lv_nmos w=1u l=0.13u
-xs3n fold_n cn3 n3 vss sg13_lv_nmos w=1u l=0.13u
-xs4p fold_p c4 n4 vss sg13_lv_nmos w=2u l=0.13u
-xs4n fold_n cn4 n4 vss sg13_lv_nmos w=2u l=0.13u
-xs5p fold_p c5 n5 vss sg13_lv_nmos w=4u l=0.13u
-xs5n fold_n cn5 n5 vss sg13_lv_nmos w=4u l=0.13u
+xs0p out_p c0 n0 vss sg13_lv_nmos w=1u l=0.13u
+xs0n out_n cn0 n0 vss sg13_lv_nmos w=1u l=0.13u
+xs1p out_p c1 n1 vss sg13_lv_nmos w=1u l=0.13u
+xs1n out_n cn1 n1 vss sg13_lv_nmos w=1u l=0.13u
+xs2p out_p c2 n2 vss sg13_lv_nmos w=1u l=0.13u
+xs2n out_n cn2 n2 vss sg13_lv_nmos w=1u l=0.13u
+xs3p out_p c3 n3 vss sg13_lv_nmos w=1u l=0.13u
+xs3n out_n cn3 n3 vss sg13_lv_nmos w=1u l=0.13u
+xs4p out_p c4 n4 vss sg13_lv_nmos w=2u l=0.13u
+xs4n out_n cn4 n4 vss sg13_lv_nmos w=2u l=0.13u
+xs5p out_p c5 n5 vss sg13_lv_nmos w=4u l=0.13u
+xs5n out_n cn5 n5 vss sg13_lv_nmos w=4u l=0.13u
+
+* RC to the fold nodes. The unit nodes carry tens of fF that move between the two sides with the
+* code, and straight on the fold nodes that imbalance leaked LO onto the output: the carrier
+* jumped by 9 LSB worth from code 31 to 32. 2.9 kohm and 0.49 pF hide it at 5.25 GHz.
+xrf_p out_p fold_p vss rppd w=0.5u l=5.6u
+xrf_n out_n fold_n vss rppd w=0.5u l=5.6u
+xcf_p out_p vss cap_cmim w=18u l=18u
+xcf_n out_n vss cap_cmim w=18u l=18u
 .ends trim_dac

@@ -41,6 +41,20 @@ def test_exact_with_ideal_comparator():
     assert replay.find_codes(-13.0 + 27.0j, 1.0, 1.0j, ideal)[:2] == (45, 5)
 
 
+@pytest.mark.parametrize("error, expected_i", [(1.0, 44), (-1.0, 46)])
+def test_bit_error_moves_the_best_code(error, expected_i):
+    # Bit 3 is set at 44, 45 and 46 but not at 32, so its error shifts the null by one code.
+    ideal = dict(DETECTOR, dead_zone=0.0, offset=0.0, sat_low=900.0, sat_high=900.0)
+    errors_i = [0.0, 0.0, 0.0, error, 0.0, 0.0]
+    found = replay.find_codes(-13.0 + 27.0j, 1.0, 1.0j, ideal, bit_errors=(errors_i, [0.0] * 6))
+    assert found[:2] == (expected_i, 5)
+
+
+def test_bit_errors_of_the_wrong_length_fail():
+    with pytest.raises(ValueError):
+        replay.find_codes(1.0 + 1.0j, 1.0, 1.0j, DETECTOR, bit_errors=([0.0] * 5, [0.0] * 6))
+
+
 @pytest.mark.parametrize(
     "l0, a_i, a_q, det",
     [

@@ -12,12 +12,17 @@ module leak_detector (
     output logic       cmp_lower
 );
 
-  // Carrier phasor at the tap in mV peak, L = L0 + (code_i - 32) A_i + (code_q - 32) A_q.
+  // Carrier phasor at the tap in mV peak, L = L0 + (code_i - 32) A_i + (code_q - 32) A_q, plus
+  // each DAC bit's own error E where that bit differs from its state at code 32.
   // Dead zone and offset are in mV^2 of leakage referred to high gain, and saturation is the
   // leakage amplitude at which each gain clips.
   real l0_re = 0.0, l0_im = 0.0;
   real ai_re = 1.0, ai_im = 0.0;
   real aq_re = 0.0, aq_im = 1.0;
+  real ei_re[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real ei_im[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real eq_re[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real eq_im[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real gain_step = 5.0119;
   real dead_zone = 0.5;
   real offset = 0.3;
@@ -42,6 +47,10 @@ module leak_detector (
     real re, im, power, clip;
     re = l0_re + ($itor(ci) - 32.0) * ai_re + ($itor(cq) - 32.0) * aq_re;
     im = l0_im + ($itor(ci) - 32.0) * ai_im + ($itor(cq) - 32.0) * aq_im;
+    for (int k = 0; k < 6; k++) begin
+      re += ($itor(ci[k]) - (k == 5 ? 1.0 : 0.0)) * ei_re[k] + ($itor(cq[k]) - (k == 5 ? 1.0 : 0.0)) * eq_re[k];
+      im += ($itor(ci[k]) - (k == 5 ? 1.0 : 0.0)) * ei_im[k] + ($itor(cq[k]) - (k == 5 ? 1.0 : 0.0)) * eq_im[k];
+    end
     power = re * re + im * im;
     clip = high ? sat_high : sat_low;
     if (power > clip * clip) power = clip * clip;

@@ -40,7 +40,7 @@ def _phasor(name, value):
     return _number(name + ".real", value.real), _number(name + ".imag", value.imag)
 
 
-def _plusargs(l0, a_i, a_q, det):
+def _plusargs(l0, a_i, a_q, det, bit_errors=None):
     if not isinstance(det, Mapping):
         raise ValueError("det must map " + ", ".join(DETECTOR_KEYS))
     values = {}
@@ -57,6 +57,13 @@ def _plusargs(l0, a_i, a_q, det):
         raise ValueError("gain_step must exceed 1 and both saturation levels must be positive")
     if values["dead_zone"] < 0.0:
         raise ValueError("dead_zone must not be negative")
+    if bit_errors is not None:
+        errors_i, errors_q = bit_errors
+        if len(errors_i) != 6 or len(errors_q) != 6:
+            raise ValueError("bit_errors holds six phasors for each DAC")
+        for bit in range(6):
+            values[f"ei{bit}_re"], values[f"ei{bit}_im"] = _phasor(f"ei{bit}", errors_i[bit])
+            values[f"eq{bit}_re"], values[f"eq{bit}_im"] = _phasor(f"eq{bit}", errors_q[bit])
     return [f"+{key}={round(value * SCALE)}" for key, value in values.items()]
 
 
@@ -67,15 +74,18 @@ def _run(command, cwd):
     return result.stdout
 
 
-def find_codes(l0, a_i, a_q, det, work=None):
+def find_codes(l0, a_i, a_q, det, work=None, bit_errors=None):
     """Codes the FSM finds for leakage L = l0 + (code_i - 32) a_i + (code_q - 32) a_q.
 
     l0, a_i and a_q are complex phasors in mV peak at the tap (a_i and a_q per LSB). det maps
     gain_step (high over low gain, as a power ratio), dead_zone and offset (mV^2 of leakage
     referred to high gain) and sat_low and sat_high (leakage amplitude in mV where each gain clips).
+    bit_errors, if given, is a pair of six phasors each (I, then Q, LSB first): the error of each
+    DAC bit's own step against its ideal share of a_i or a_q, applied where the bit differs from
+    its state at code 32.
     Returns (code_i, code_q, cal_time_us), the time counted from reset release to cal_done.
     """
-    plusargs = _plusargs(l0, a_i, a_q, det)
+    plusargs = _plusargs(l0, a_i, a_q, det, bit_errors)
     for source in SOURCES:
         if not source.is_file():
             raise ReplayError(f"missing source {source}")

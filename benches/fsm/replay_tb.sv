@@ -63,6 +63,15 @@ module replay_tb;
     detector.sat_low = scaled("sat_low");
     detector.sat_high = scaled("sat_high");
     detector.blind = 1'b0;
+    // DAC bit errors are optional
+    for (int k = 0; k < 6; k++) begin
+      if ($test$plusargs($sformatf("ei%0d_re", k))) begin
+        detector.ei_re[k] = scaled($sformatf("ei%0d_re", k));
+        detector.ei_im[k] = scaled($sformatf("ei%0d_im", k));
+        detector.eq_re[k] = scaled($sformatf("eq%0d_re", k));
+        detector.eq_im[k] = scaled($sformatf("eq%0d_im", k));
+      end
+    end
     if (missing) $fatal(1, "replay error: incomplete arguments");
 
     #7.3 rst_n = 1'b0;

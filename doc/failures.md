@@ -1,0 +1,98 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
+schematic runs at tt unless the entry says otherwise.
+
+## Preamplifier oscillated near 7.4 GHz
+
+The first transient of the whole chain showed a 7.4 GHz tone of 0.35 V at the output with no
+baseband drive. Both common-source stages had tuned loads at the drain and a tuned network at
+the gate, and Cgd closed the loop (a tuned-input, tuned-output oscillator). A cascode device on
+each stage, gate at vdd, removed the feedback path, and the chain has been quiet since.
+
+## LO gates started far off their bias
+
+With LO_I = cos the LO sources sit at their peak at t = 0, so the operating point charged the
+LO coupling capacitors to plus and minus 0.32 V. With 0.5 pF and 10 kohm this decayed over 5 ns,
+and for the first transients one switch of each pair was always on, so conversion was 20 dB
+low. The coupling is now 0.25 pF with 2.9 kohm (0.75 ns), which settles within the first few
+nanoseconds of every bench.
+
+## Tanks resonated near 8 to 10 GHz
+
+The first inductor values left the mixer load, stage 1 and stage 2 resonating at 8.4, 8.5 and
+8 GHz, because the parasitic capacitance was well below the estimate. An AC run of each tank
+sized the cap_cmim that now tunes it to 5.25 GHz.
+
+## Gm stage compressed at the rated input
+
+At the first sizing (M1 40/0.3, beta1/beta2 = 12, tails 44/0.5) the gain was -4.5 dB and the
+Gm stage was already 0.4 dB compressed at the rated input and 2 dB at twice it, so the output
+P1dB was -7.3 dBm. Two causes: the PMOS tails had a Vdsat of 0.32 V with 0.35 V across them,
+and a wide, low-Vov input pair let the triode devices M2 saturate at about 80 uA. A DC sweep of
+the differential current over 13 sizings picked M1 25/0.3 and M2 4.6/0.3 (beta1/beta2 = 5.4,
+a = 2.36), whose gm stays within 0.1 dB up to 0.5 V peak differential, with tails of 264/1.
+The output P1dB moved to +1.2 dBm at tt.
+
+## Subtracting mirror of the trim DAC ran high
+
+The full-scale reference is the difference of the two replica currents. The mirror that
+subtracts them sees about 0.2 V more Vds on its diode than on its output, and with the
+difference only 6 % of the replica current this made the reference 28 % to 46 % high. The
+replica input was raised to 128 mV (a quarter of the difference is then the signal), and the
+reference diode ratio was set to 96 units for a 1 mV LSB at tt. The error still moves with
+corner; see signoff/pending.
+
+## Offsets under mismatch far beyond the budget
+
+The first mismatch runs of the cal bench at tt gave 13 to 33 mV of equivalent offset against
+the 6 mV (1 sigma) budget. The fold sinks (0.95 mA, 38/0.5) and the PMOS tails (44/0.5) carry
+far more current than the 0.6 to 0.8 mS Gm stage turns into a millivolt, so their mismatch
+dominates. The sinks are now 60/2 and the tails 264/1, each sized for about 3 mV (1 sigma).
+
+## Start-up was never exercised
+
+The first slow-ramp runs passed with the start-up circuit removed, because the PMOS gate line
+started at 0 V with the supply and pulled the core on by itself. Filter capacitors from the
+PMOS gate line to vdd and from the NMOS gate line to vss now hold the core off through the
+ramp, as they would in silicon, and with the start-up sense device on the wrong net the core
+stays off at -20 C.
+
+## A delayed sine is not silent before its delay
+
+ngspice's SIN source holds VO + VA sin(phase) before its delay, so a cosine tone meant to start
+after calibration put 63 mV of DC on the I channel during the search. The bench baseband is a
+behavioural source that ramps the tone on over 2 ns from its start time.
+
+## Numerical carrier error
+
+A 16 ns carrier run compared against reltol 1e-6 with a 2 ps step showed the carrier phasor at
+the tap 10 % off with gear and reltol 1e-3, 4 % with gear and 1e-4, and 1 % with trap and 1e-5.
+The error is mostly a rotation, which moves no null. The benches keep gear with reltol 1e-4,
+which SG13G2 needs to avoid timestep failures.
+
+## FSM slot is longer than planned when a trial is kept
+
+The strobe comes from one negedge register and is high and low for a whole cycle each. With the
+55 ns settling before the first strobe and a track pulse with its guard, a kept trial needs 6
+cycles; an undone one stays at 4. A full search takes 196 to 236 cycles (7.8 to 9.4 us), still
+within the 10 us limit.
+
+## Icarus quirks met by the FSM benches
+
+Icarus returns 1 from $isunknown on any concatenation, so the reset test uses an XOR reduction
+compared with x. It reads a garbled %d plusarg as a number with only a warning, so the replay
+reads plusargs as text and checks the digits itself. A missing vvp image makes ngspice's d_cosim
+hang, so the benches compile first and check the image exists.
+
+## Trim DAC moved the carrier through its capacitance
+
+After the first cal runs the FSM's codes made the carrier worse, not better. A sweep of the I
+code at tt with a quiet baseband showed the carrier step per code varying from 2 to 13 mV at
+the tap, with a jump of 9 LSB worth between codes 31 and 32, while the DC offset at the fold
+nodes moved linearly. Each unit's drain node carries tens of fF, and the steering switches moved
+that capacitance between fold_p and fold_n with the code. On nodes that carry the quad's LO
+ripple this is an LO imbalance, so it leaked carrier that no DC trim can null. The DAC now feeds
+the fold nodes through 2.9 kohm with 0.49 pF to ground at its side. After the change the step
+is 1.83 mV per code at the tap within 6 % over codes 31 to 48, and the carrier at code 32 fell
+from about 5 mV equivalent to 0.07 mV at the tap.
