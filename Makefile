@@ -3,7 +3,7 @@ CONFIG := signoff/upmix.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test function bench signoff ci fsm clean
+.PHONY: setup test function bench signoff ci fsm clean comparator-faults
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -30,3 +30,7 @@ ci:
 
 clean:
 	rm -rf build
+
+# function bench at tt with the comparator stuck low, stuck high and swapped (about 45 min each)
+comparator-faults: setup
+	python3 benches/comparator_faults.py

@@ -19,8 +19,8 @@ from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, measure_transmit  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
 
-# detector block bench at tt, in LSB of leakage (benches/detector.sp)
-DETECTOR_LSB = {"gain_step_db": 14.0, "dead_zone_lsb2": 0.5, "offset_lsb2": 0.0, "sat_low_lsb": 50.0, "sat_high_lsb": 10.0}
+# detector block bench at tt (benches/detector.sp), whose LSB is 1 mV peak at the tap
+DETECTOR_TAP = {"gain_step": 10 ** (14.18 / 10), "dead_zone": 0.62, "offset": 0.0, "sat_low": 52.4, "sat_high": 10.85}
 
 LEAKAGE_CODES = [(32, 32), (40, 32), (32, 40)]
 LEAKAGE_WINDOW = (6e-9, 6e-9 + 30 / LO_FREQUENCY)
@@ -68,16 +68,6 @@ def measure_leakage(corner, netlist, codes, stem):
     return phasors, bit_currents(log_text, "daci"), bit_currents(log_text, "dacq")
 
 
-def detector_in_mv(lsb_mv):
-    return {
-        "gain_step": 10 ** (DETECTOR_LSB["gain_step_db"] / 10),
-        "dead_zone": DETECTOR_LSB["dead_zone_lsb2"] * lsb_mv**2,
-        "offset": DETECTOR_LSB["offset_lsb2"] * lsb_mv**2,
-        "sat_low": DETECTOR_LSB["sat_low_lsb"] * lsb_mv,
-        "sat_high": DETECTOR_LSB["sat_high_lsb"] * lsb_mv,
-    }
-
-
 def search(corner, phasors, dac_i, dac_q):
     """The FSM's codes for L = L(32, 32) + K_i (D_i(code_i) - D_i(32)) + K_q (D_q(code_q) - D_q(32)),
     with D the DAC's steered current from its own unit currents. The phasors are those of
@@ -90,9 +80,7 @@ def search(corner, phasors, dac_i, dac_q):
     a_i, a_q = 2 * unit_i * slope_i, 2 * unit_q * slope_q
     errors = ([2 * slope_i * (current - 2**bit * unit_i) for bit, current in enumerate(dac_i[0])],
               [2 * slope_q * (current - 2**bit * unit_q) for bit, current in enumerate(dac_q[0])])
-    lsb_mv = (abs(a_i) + abs(a_q)) / 2
-    code_i, code_q, cal_time_us = find_codes(reset, a_i, a_q, detector_in_mv(lsb_mv), work=corner.folder,
-                                             bit_errors=errors)
+    code_i, code_q, cal_time_us = find_codes(reset, a_i, a_q, DETECTOR_TAP, work=corner.folder, bit_errors=errors)
     return (a_i, a_q), code_i, code_q, cal_time_us
 
 

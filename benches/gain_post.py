@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from upmix.linearity import output_p1db  # noqa: E402
+from upmix.linearity import NoCompression, output_p1db  # noqa: E402
 from upmix.transmit import RATED_AVAILABLE_DBM, BOTH_CHANNELS_DB, measure_transmit  # noqa: E402
 from upmix.benchlog import printed_value, read_log  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
@@ -38,9 +38,16 @@ def main():
         inputs.append(RATED_AVAILABLE_DBM + 20 * math.log10(float(scale)))
         outputs.append(tone.upper.power_dbm)
         sweeps.append(wave)
-    point = output_p1db(inputs, outputs)
-    print(f"op1db_dbm = {point.output_dbm:.3f}")
-    print(f"ip1db_dbm = {point.input_dbm:.3f}")
+    try:
+        point = output_p1db(inputs, outputs)
+        print(f"op1db_dbm = {point.output_dbm:.3f}")
+        print(f"ip1db_dbm = {point.input_dbm:.3f}")
+        print("op1db_beyond_sweep = 0")
+    except NoCompression:
+        # When the sweep ends less than 1 dB compressed, the compression point lies above the
+        # largest output reached, which is then the figure, as a lower bound.
+        print(f"op1db_dbm = {max(outputs):.3f}")
+        print("op1db_beyond_sweep = 1")
 
     # headroom at the first sweep point that reaches -4 dBm out, else at the largest input
     reaching = [k for k, level in enumerate(outputs) if level >= -4.0]

@@ -21,15 +21,15 @@ xl1_n vdd d1_n inductor l=2n
 xc1 d1_p d1_n cap_cmim w=9.7u l=9.7u
 xr1 d1_p d1_n vss rppd w=2u l=12u
 
-* stage 2, 5.5 mA a side
+* stage 2, 6.7 mA a side at tt, so that ss_cold keeps over 4 mA
 xcb_p d1_p g2_p cap_cmim w=20u l=20u
 xcb_n d1_n g2_n cap_cmim w=20u l=20u
 xrb_p ibn g2_p vss rppd w=0.5u l=20u
 xrb_n ibn g2_n vss rppd w=0.5u l=20u
-xm2_p k2_p g2_p vss vss sg13_lv_nmos w=88u l=0.13u ng=22
-xm2_n k2_n g2_n vss vss sg13_lv_nmos w=88u l=0.13u ng=22
-xk2_p drv_p vdd k2_p vss sg13_lv_nmos w=88u l=0.13u ng=22
-xk2_n drv_n vdd k2_n vss sg13_lv_nmos w=88u l=0.13u ng=22
+xm2_p k2_p g2_p vss vss sg13_lv_nmos w=100u l=0.13u ng=25
+xm2_n k2_n g2_n vss vss sg13_lv_nmos w=100u l=0.13u ng=25
+xk2_p drv_p vdd k2_p vss sg13_lv_nmos w=100u l=0.13u ng=25
+xk2_n drv_n vdd k2_n vss sg13_lv_nmos w=100u l=0.13u ng=25
 xl2_p vdd drv_p inductor l=1.2n
 xl2_n vdd drv_n inductor l=1.2n
 * tuning to 5.25 GHz with the balun input

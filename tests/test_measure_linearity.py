@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from upmix.linearity import (
+    NoCompression,
     TwoToneSpectrum,
     fit_oip3,
     measure_two_tone,
@@ -63,7 +64,7 @@ def test_p1db_moves_with_output_level():
 
 def test_sweep_that_never_compresses_raises():
     inputs, outputs = knee_sweep()
-    with pytest.raises(MeasurementError, match="never 1 dB"):
+    with pytest.raises(NoCompression, match="never 1 dB"):
         output_p1db(inputs[:22], outputs[:22])
 
 

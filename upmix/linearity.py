@@ -27,6 +27,10 @@ def _sweep(*columns) -> list[np.ndarray]:
     return arrays
 
 
+class NoCompression(MeasurementError):
+    """The sweep ends before the gain has fallen 1 dB."""
+
+
 @dataclass(frozen=True)
 class CompressionPoint:
     input_dbm: float
@@ -46,7 +50,7 @@ def output_p1db(input_dbm, output_dbm, small_signal_points: int = 3) -> Compress
 
     compressed = np.nonzero(drop[1:] >= 1.0)[0]
     if compressed.size == 0:
-        raise MeasurementError(f"gain falls at most {drop.max():.2f} dB over the sweep, never 1 dB")
+        raise NoCompression(f"gain falls at most {drop.max():.2f} dB over the sweep, never 1 dB")
     index = int(compressed[0]) + 1
 
     # interpolate in gain drop against input

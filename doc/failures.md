@@ -96,3 +96,24 @@ ripple this is an LO imbalance, so it leaked carrier that no DC trim can null. T
 the fold nodes through 2.9 kohm with 0.49 pF to ground at its side. After the change the step
 is 1.83 mV per code at the tap within 6 % over codes 31 to 48, and the carrier at code 32 fell
 from about 5 mV equivalent to 0.07 mV at the tap.
+
+## Output P1dB at ss_cold, three attempts
+
+The row asks at least -4 dBm at every corner. Attempt 1 (M1 40/0.3, beta1/beta2 = 12, tails
+44/0.5): -7.3 dBm at tt, with the Gm stage compressed first. Attempt 2 (beta1/beta2 = 5.4, tails
+264/1): +1.2 dBm at tt and -4.47 dBm at ss_cold, where the mixer output is 1.3 dB compressed at
+four times the rated input and the PMOS tails are 0.13 V short of saturation. Attempt 3 (stage 2
+from 5.9 to 6.7 mA a side at tt, 4.4 mA at ss_cold): -4.17 dBm at ss_cold, still set by the Gm
+stage. The folded Gm stage needs about 0.2 + 0.77 + 0.25 + 0.16 V at 1.08 V (input common mode,
+M1 Vsg at the Vov that gives the flat gm, the source's swing at the -4 dBm input and the tail's
+Vdsat). A lower-Vov pair with a longer degeneration chain, or a lower input common mode, is the
+next step; the row stays open until then.
+
+## Trim LSB spreads with corner
+
+The cal bench prints the equivalent LSB on each axis: 0.60 to 0.74 mV at ss_cold, 1.04 to 1.19 mV
+at tt and 2.22 to 2.43 mV at ff_hot (5 mismatch samples each). The replica tracks the Gm stage,
+but the subtracting mirror's Vds error moves with corner by more than the replica corrects. At
+ss_cold the range shrinks to about plus or minus 20 mV, and at ff_hot one LSB of residual costs
+about 6 dB of suppression (35.9 dBc worst sample). A cascoded subtracting mirror with both drains
+held at one voltage is the fix; the trim_dac has not been changed yet.
