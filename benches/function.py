@@ -21,6 +21,9 @@ from upmix.waveform import read_wrdata  # noqa: E402
 
 OFFSET_I = 9e-3
 OFFSET_Q = -14e-3
+# The whole-circuit run takes reltol 1e-3, which halves its time. Against reltol 1e-4 over its
+# first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated.
+COSIM_OPTIONS = "reltol=1e-3"
 RESET_RELEASE = 20e-9
 TONE_START = 1.085e-6
 WINDOW = (TONE_START + 15e-9, TONE_START + 115e-9)
@@ -92,7 +95,7 @@ tran 10p {WINDOW[1] * 1e9:.0f}n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata function_wave v(rf_out) {saved}
-""")
+""", options=COSIM_OPTIONS)
     wave = read_wrdata(corner.folder / "function_wave")
     final_i = code_at_end(wave, "code_i", corner.vdd)
     final_q = code_at_end(wave, "code_q", corner.vdd)

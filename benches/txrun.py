@@ -62,8 +62,9 @@ def transmitter(parameters, dut_codes=True):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(corner, name, body, control):
-    """Writes NAME.sp in the run folder and runs it; returns the log text."""
+def run_deck(corner, name, body, control, options=None):
+    """Writes NAME.sp in the run folder and runs it; returns the log text. options, if given,
+    is an .option line that follows the header's own."""
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -74,7 +75,8 @@ def run_deck(corner, name, body, control):
     deck.write_text(
         f"* {name} at {corner.name}\n"
         f".include {corner.header}\n"
-        f".include {corner.netlist}\n"
+        + (f".option {options}\n" if options else "")
+        + f".include {corner.netlist}\n"
         + body
         + ".control\n" + control.strip() + "\n.endc\n.end\n"
     )

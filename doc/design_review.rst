@@ -23,7 +23,7 @@ Status says what has been run on this design so far.
        stated once in the datasheet.
      - gain bench prints both sidebands; the measurement test with I and Q swapped must flip the
        sign of the rejection
-     - run at tt: upper sideband far above the image (see the datasheet)
+     - met: the upper sideband is 55 to 62 dB above the image at tt, ss_cold and ff_hot
    * - 2
      - A stacked NMOS Gilbert cell leaves M1 or M3 out of saturation at ss_cold well below the
        -4 dBm output.
@@ -31,7 +31,8 @@ Status says what has been run on this design so far.
      - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
-     - built; run at tt and ss_cold
+     - open: at the -4 dBm input the tails are 0.10 V (tt) and 0.13 V (ss_cold) short of
+       saturation, and the output P1dB misses at ss_cold (-4.17 dBm)
    * - 3
      - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
        falls below the limit.
@@ -39,14 +40,16 @@ Status says what has been run on this design so far.
      - Budget every current at its lowest corner; stage 2 at least 4 mA a side at ss_cold from a
        bias that spreads at most 25 %.
      - gain bench prints the stage 2 current; op1db_dbm at ss_cold
-     - open: the first-cut bias is plain constant-gm (see signoff/pending)
+     - open: stage 2 runs 6.7 mA a side at tt and 4.4 mA at ss_cold from a plain constant-gm
+       bias, a 35 % spread (see signoff/pending)
    * - 4
      - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
        off at ff_hot misses 35 dBc and the range shrinks at ss_cold.
      - serious
      - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
-     - built (trim_dac); LSB printed by the cal bench
+     - open: the LSB runs 0.60 to 0.74 mV at ss_cold and 2.22 to 2.43 mV at ff_hot, because
+       the subtracting mirror's error moves with corner (doc/failures.md)
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.
@@ -54,7 +57,8 @@ Status says what has been run on this design so far.
      - Two-direction search at every step, swapped double strobe, 14 dB gain step, high gain
        monotonic to 10 LSB and low gain to 50 LSB.
      - detector block bench; fsm bench swept over plus or minus 30 LSB
-     - built; fsm bench in CI
+     - built; fsm bench in CI (0 failures); detector block bench at tt meets 14.18 dB, a
+       0.62 LSB squared dead zone and saturation at 10.85 and 52.37 LSB; other corners not run
    * - 6
      - A trial clamped to the present code compares a level with itself, and with ties read as
        lower the codes run to a rail; a blind detector drove the codes to 63 and 63.
@@ -89,7 +93,8 @@ Status says what has been run on this design so far.
      - minor
      - The gain bench prints the peak drain voltage, and the datasheet states it.
      - gain bench at ff_hot
-     - printed; not yet run at ff_hot
+     - printed: 1.56 V peak at ff_hot at the -4 dBm input, against a 1.32 V supply; the kit's
+       voltage rating has not been read against it
    * - 11
      - The baseband may carry its rated signal during calibration. The detector is not selective,
        sees a sideband of about 126 LSB, saturates in both gains, every trial is undone and the

@@ -24,7 +24,33 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Conversion gain | at least 3 dB | 6.86 dB (both channels 3.85 dB) | tt | schematic | `signoff sim signoff/upmix.toml gain --corner tt` |
+| Conversion gain | at least 3 dB | 3.76 dB | ss_cold | schematic | `... gain --corner ss_cold` |
+| Conversion gain | at least 3 dB | 8.08 dB | ff_hot | schematic | `... gain --corner ff_hot` |
+| Output P1dB | at least -4 dBm | +1.75 dBm | tt | schematic | `... gain --corner tt` |
+| Output P1dB | at least -4 dBm | -4.17 dBm, unmet | ss_cold | schematic | `... gain --corner ss_cold` |
+| Output P1dB | at least -4 dBm | above +4.0 dBm (less than 1 dB compressed at the largest input) | ff_hot | schematic | `... gain --corner ff_hot` |
+| Upper sideband over image | at least 28 dB | 60.2 dB | tt | schematic | `... gain --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.95 to 53.09 dBc | tt | schematic | `... cal --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.47 to 61.19 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 35.89 to 50.48 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
+| Carrier suppression before trim (codes 32, 32) | printed | 20.20 to 28.90 dBc | tt | schematic | `... cal --corner tt` |
+| Equivalent offset before and after trim | printed | 4.52 to 12.31 mV before, 0.28 to 0.90 mV after | tt | schematic | `... cal --corner tt` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 44.60 to 56.90 dB (tt), 41.61 to 49.32 dB (ss_cold), 44.79 to 58.58 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
+| Supply current, detector disabled | at most 26 mA | 21.98 mA | tt | schematic | `... current --corner tt` |
+| Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
+| FUNCTION_ROWS
+| FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
+| FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
+| Detector gain step (own row) | 12 to 16 dB | 14.18 dB | tt | schematic | `... detector --corner tt` |
+| Detector dead zone (own row) | at most 1 LSB squared | 0.62 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
+| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 10.85 and 52.37 LSB | tt | schematic | `... detector --corner tt` |
+| Detector tap load (own row) | at most 15 fF | 12.43 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
+| Output return loss (stretch) | better than -10 dB | -7.9 dB, unmet | tt | schematic | `... s22 --corner tt` |
+| OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
+| FSM slack and routing | see the specification | not built: no flow yet | | | |
 
 Source says where a figure comes from: schematic (transistor netlists with estimated wire loads),
 extracted (a drawn and extracted layout) or model (the Verilog-A model). No block is drawn yet, so

@@ -47,11 +47,24 @@ its normal common mode and DC offset but no signal.
 
 ## Results
 
-RESULTS
+The results table, with the run behind each figure, is in the README. The plots below were made
+by doc/plots.py from the runs named in their footnotes.
+
+![Compression at tt](compression.png)
+
+![Last calibration steps at tt](calibration.png)
 
 ## Recorded runs
 
-RECORDED
+The function bench was run once at tt with the comparator broken in three ways, each a patch in
+tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
+1 LSB from the model's code.
+
+COMPARATOR_TABLE
+
+Wall times of the benches at tt on this 8-core machine, with other runs sharing it: gain 4 min
+23 s, cal 4 min 31 s (five mismatch samples in parallel), detector 4 min 30 s, current 27 s, fsm
+17 s, startup and s22 a few seconds each, function FUNCTION_TIME. CI_TIME
 
 ## Not done yet
 
