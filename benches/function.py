@@ -32,10 +32,11 @@ CODE_NODES = [f"code_i{bit}" for bit in range(5, -1, -1)] + [f"code_q{bit}" for 
 CONTROL_NODES = ["det_en", "det_gain", "det_track", "det_swap", "cmp_clk", "cal_done"]
 
 COSIM = f"""
-* 25 MHz clock and reset release, from 50 ohm with 0.5 ns edges
+* 25 MHz clock, and a reset pulse from 5 ns to the release, from 50 ohm with 0.5 ns edges. The
+* reset must fall after time zero: a reset held from the start gives Icarus no falling edge.
 vclk sclk 0 pulse(0 {{vdd}} 10n 0.5n 0.5n 19.5n 40n)
 rclk sclk clk 50
-vrst srst 0 pwl(0 0 {RESET_RELEASE * 1e9:.1f}n 0 {RESET_RELEASE * 1e9 + 0.5:.1f}n {{vdd}})
+vrst srst 0 pwl(0 {{vdd}} 5n {{vdd}} 5.5n 0 {RESET_RELEASE * 1e9:.1f}n 0 {RESET_RELEASE * 1e9 + 0.5:.1f}n {{vdd}})
 rrst srst rst_n 50
 
 * calibration FSM in Icarus, bench-only resume wrapper
