@@ -73,7 +73,8 @@ Status says what has been run on this design so far.
      - The transistor run starts from the model's codes with Q moved 2 LSB away, tracks, then runs
        steps 2 and 1 in both directions.
      - function bench; runs with the comparator stuck at each level and with swapped inputs
-     - see the datasheet for the recorded runs
+     - open: at ff_hot the run undid every trial and ended 2 LSB off (detector saturated, see
+       doc/failures.md); the runs with the comparator stuck and swapped are not yet recorded
    * - 8
      - The one-direction halving search cannot reach some codes (a null at code 3 ends 1 LSB off).
      - minor

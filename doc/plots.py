@@ -58,9 +58,11 @@ def calibration(run):
     top.step(wave.time * 1e6, code, where="post")
     top.set_ylabel("code_q")
     top.grid(True, alpha=0.3)
-    for offset, name in enumerate(["cmp_clk", "det_swap", "det_track", "cmp_lower", "cal_done"]):
-        bottom.plot(wave.time * 1e6, wave[f"v({name})"] / wave[f"v({name})"].max() * 0.8 + 1.1 * offset, lw=0.8)
-        bottom.text(-0.02, 1.1 * offset + 0.3, name, fontsize=6, ha="right")
+    names = ["cmp_clk", "det_swap", "det_track", "cmp_lower", "cal_done"]
+    full = max(wave[f"v({name})"].max() for name in names)
+    for offset, name in enumerate(names):
+        bottom.plot(wave.time * 1e6, wave[f"v({name})"] / full * 0.8 + 1.1 * offset, lw=0.8)
+        bottom.text(-0.02, 1.1 * offset + 0.4, name, fontsize=6, ha="right", va="center")
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
     footnote(figure, f"schematic, {run.name}; made by doc/plots.py from {run}")

@@ -60,7 +60,9 @@ The function bench was run once at tt with the comparator broken in three ways, 
 tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
 1 LSB from the model's code.
 
-COMPARATOR_TABLE
+These runs have not been recorded yet. The first set was stopped when the bench turned out to
+hold reset from time zero, which left the FSM unknown at tt (doc/failures.md); the bench has
+been mended, and the three runs stand on the pending list.
 
 Wall times of the benches at tt on this 8-core machine, with other runs sharing it: gain 4 min
 23 s, cal 4 min 31 s (five mismatch samples in parallel), detector 4 min 30 s, current 27 s, fsm

@@ -117,3 +117,30 @@ but the subtracting mirror's Vds error moves with corner by more than the replic
 ss_cold the range shrinks to about plus or minus 20 mV, and at ff_hot one LSB of residual costs
 about 6 dB of suppression (35.9 dBc worst sample). A cascoded subtracting mirror with both drains
 held at one voltage is the fix; the trim_dac has not been changed yet.
+
+## Function bench runs past its time-out
+
+The first whole-circuit run with the FSM in d_cosim needed more than the bench's 60 minutes at
+tt: with the detector in, the circuit has about 260 MOS and gear with reltol 1e-4 took steps of
+1.6 ps on average, 2.4 s of CPU per simulated ns with the machine shared. The resumed run now
+takes reltol 1e-3 for its own deck, which halves the steps. Over its first 80 ns the carrier at
+the detector tap read 2 % lower and 4 degrees rotated against reltol 1e-4, which moves no
+decision and costs about 0.2 dB of suppression. The cal bench keeps reltol 1e-4.
+
+## FSM unknown at tt because reset started at time zero
+
+In the first runs at tt and ss_cold every code bit of the FSM came out unknown (0.5 of vdd from
+the bridge), while ff_hot ran. The bench held rst_n low from time zero, so Icarus never saw a
+falling edge and the asynchronous reset never fired; only the registers that the bench-only
+wrapper loads became known, and the rest stayed unknown. The bench now holds rst_n high for 5 ns,
+pulls it low and releases it at 20 ns.
+
+## Detector saturated by a 2 LSB start at ff_hot
+
+At ff_hot the resumed search started 2 LSB from the model's code and undid every trial, ending
+2 LSB off at 29.6 dBc, although the carrier at the output fell from 3.9 mV to 0.46 mV at the
+right trial. One LSB is 1.83 mV at the tap at tt and about 4.6 mV at ff_hot, against the 1 mV
+the detector was sized for (the preamplifier gives more gain than planned, and the DAC's LSB
+grows at ff_hot). The held sample at 2 LSB sat near the top of the high-gain range, where the
+comparator stops resolving. Fixing it means a smaller detector input coupling or less high gain,
+re-proven on the detector bench, together with the DAC's LSB spread; the rows stay open.
