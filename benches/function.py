@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cal import LEAKAGE_CODES, bench_parameters, measure_leakage, search  # noqa: E402
@@ -25,10 +27,16 @@ OFFSET_Q = -14e-3
 # first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated.
 COSIM_OPTIONS = "reltol=1e-3"
 RESET_RELEASE = 20e-9
+# the wrapper loads the start codes at the falling clock edge of 30 ns; the track slot holds
+# them until the first trial, after 100 ns
+RESUME_CHECK = 60e-9
 TONE_START = 1.085e-6
 WINDOW = (TONE_START + 15e-9, TONE_START + 115e-9)
 
 CODE_NODES = [f"code_i{bit}" for bit in range(5, -1, -1)] + [f"code_q{bit}" for bit in range(5, -1, -1)]
+# the FSM's digital code nets; each needs a name of its own, apart from the analog pins ci0 to cq5:
+# a digital net named like an analog node held every code line at half of vdd
+DIGITAL_CODES = [f"{axis}{bit}_d" for axis in ("ci", "cq") for bit in range(5, -1, -1)]
 CONTROL_NODES = ["det_en", "det_gain", "det_track", "det_swap", "cmp_clk", "cal_done"]
 
 COSIM = f"""
@@ -39,14 +47,16 @@ rclk sclk clk 50
 vrst srst 0 pwl(0 {{vdd}} 5n {{vdd}} 5.5n 0 {RESET_RELEASE * 1e9:.1f}n 0 {RESET_RELEASE * 1e9 + 0.5:.1f}n {{vdd}})
 rrst srst rst_n 50
 
-* calibration FSM in Icarus, bench-only resume wrapper
+* calibration FSM in Icarus, bench-only resume wrapper. The input bridge has one threshold: with
+* two, an edge passes through unknown, Icarus counts 0 to x and x to 1 as two rising edges, and the
+* FSM ran two states a clock period.
 afsm_in [clk rst_n cmp_lower] [clk_d rst_n_d lower_d] fsm_in_bridge
-.model fsm_in_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}}
+.model fsm_in_bridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
 afsm [clk_d rst_n_d lower_d]
-+ [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d swap_d strobe_d done_d]
++ [{" ".join(DIGITAL_CODES)} en_d gain_d track_d swap_d strobe_d done_d]
 + fsm_cosim
 .model fsm_cosim d_cosim simulation="ivlng" sim_args=["cal_resume"]
-afsm_out [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d swap_d strobe_d done_d]
+afsm_out [{" ".join(DIGITAL_CODES)} en_d gain_d track_d swap_d strobe_d done_d]
 + [{" ".join(CODE_NODES)}
 + {" ".join(CONTROL_NODES)}]
 + fsm_out_bridge
@@ -60,10 +70,13 @@ afsm_out [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d sw
 ) + "\n"
 
 
-def code_at_end(wave, prefix, vdd):
+def code_at(wave, prefix, vdd, time=None):
+    """The code on six bit lines at a time (the end of the run by default); a bit between 0.2
+    and 0.8 of vdd, an unknown from the bridge, fails the run."""
+    index = -1 if time is None else int(np.searchsorted(wave.time, time))
     value = 0
     for bit in range(6):
-        level = wave[f"v({prefix}{bit})"][-1] / vdd
+        level = wave[f"v({prefix}{bit})"][index] / vdd
         if 0.2 < level < 0.8:
             raise RunError(f"{prefix}{bit} ends at {level:.2f} of vdd")
         value |= int(level > 0.5) << bit
@@ -98,8 +111,12 @@ set wr_vecnames
 wrdata function_wave v(rf_out) {saved}
 """, options=COSIM_OPTIONS)
     wave = read_wrdata(corner.folder / "function_wave")
-    final_i = code_at_end(wave, "code_i", corner.vdd)
-    final_q = code_at_end(wave, "code_q", corner.vdd)
+    resumed = (code_at(wave, "code_i", corner.vdd, RESUME_CHECK), code_at(wave, "code_q", corner.vdd, RESUME_CHECK))
+    if resumed != (model_i, start_q):
+        raise RunError(f"the FSM holds codes {resumed} at {RESUME_CHECK * 1e9:.0f} ns, not the start codes "
+                       f"{(model_i, start_q)}: the resume wrapper did not take over after reset")
+    final_i = code_at(wave, "code_i", corner.vdd)
+    final_q = code_at(wave, "code_q", corner.vdd)
     done_at = wave.time[wave["v(cal_done)"] > corner.vdd / 2]
     if done_at.size == 0 or done_at[0] > TONE_START:
         raise RunError("cal_done did not rise before the baseband tone started")

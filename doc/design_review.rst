@@ -48,8 +48,9 @@ Status says what has been run on this design so far.
      - serious
      - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
-     - open: the LSB runs 0.60 to 0.74 mV at ss_cold and 2.22 to 2.43 mV at ff_hot, because
-       the subtracting mirror's error moves with corner (doc/failures.md)
+     - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
+       LSB spreads with corner") the cal bench prints 0.86 to 0.96 mV at ss_cold, 1.13 to 1.23
+       mV at tt and 1.37 to 1.47 mV at ff_hot, and at least 43.2 dBc after trim at ff_hot
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.

@@ -1,29 +1,37 @@
 * 6-bit current-steering trim DAC, offset binary, full scale from a replica Gm cell
 .subckt trim_dac fold_p fold_n cn0 cn1 cn2 cn3 cn4 cn5 ibp vdd vss
 
-* replica input, 128 mV apart around 0.2 V from a divider of vdd; four times the 32 mV
-* full scale keeps the subtracted difference at a quarter of the replica current
-xrd1 vdd rep_h vss rppd w=0.5u l=145u
-xrd2 rep_h rep_l vss rppd w=0.5u l=19.7u
-xrd3 rep_l vss vss rppd w=0.5u l=20.7u
+* replica input, 256 mV apart around 0.2 V from a divider of vdd (0.273 and 0.060 of vdd);
+* eight times the 32 mV full scale keeps the subtracted difference at 0.4 of the smaller
+* replica current, so a mirror error is multiplied by 2.5 and not by 6
+xrd1 vdd rep_h vss rppd w=0.5u l=134.7u
+xrd2 rep_h rep_l vss rppd w=0.5u l=39.6u
+xrd3 rep_l vss vss rppd w=0.5u l=11.1u
 
-* replica Gm cell at a fifth of the main cell
-xdp ibp ibp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xt_h s_h ibp vdd vdd sg13_lv_pmos w=35.2u l=0.5u ng=9
-xt_l s_l ibp vdd vdd sg13_lv_pmos w=35.2u l=0.5u ng=9
+* replica Gm cell at a fifth of the main cell, every device with the main cell's length and
+* finger width so that it follows the main cell over corners: tails 50/1 from a 25/1 diode
+* (main 264/1 from 25/1), M1 one 5 um finger of the main 5 x 5 um
+xdp ibp ibp vdd vdd sg13_lv_pmos w=25u l=1u ng=5
+xt_h s_h ibp vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xt_l s_l ibp vdd vdd sg13_lv_pmos w=50u l=1u ng=10
 xm1_h d_h rep_h s_h s_h sg13_lv_pmos w=5u l=0.3u ng=1
 xm1_l ref rep_l s_l s_l sg13_lv_pmos w=5u l=0.3u ng=1
-xm2_h s_h rep_h mid s_h sg13_lv_pmos w=0.92u l=0.3u ng=1
-xm2_l mid rep_l s_l s_l sg13_lv_pmos w=0.92u l=0.3u ng=1
+* triode degeneration: the main 4.6/0.3 scaled by length, not width; 0.92 um wide the device
+* drifted from the main one by 10 % between ss_cold and ff_hot
+xm2_h s_h rep_h mid s_h sg13_lv_pmos w=4.6u l=1.5u ng=1
+xm2_l mid rep_l s_l s_l sg13_lv_pmos w=4.6u l=1.5u ng=1
 
-* the difference of the two replica currents is the full-scale reference
-xda d_h d_h vss vss sg13_lv_nmos w=6u l=2u ng=2
-xma ref d_h vss vss sg13_lv_nmos w=6u l=2u ng=2
-* 96 units: the subtracting mirror runs 28 % high from its Vds difference, trimmed here
-* to a 1 mV LSB at typical
-xdr ref ref vss vss sg13_lv_nmos w=48u l=2u ng=96
+* the difference of the two replica currents is the full-scale reference. The subtracting
+* mirror and the reference diode run at one current density (128/2 at about 76 uA against
+* 50/2 at 30 uA at tt), so the mirror's drain sits within 40 mV of its diode at every corner;
+* a 6/2 mirror sat 0.5 V away, half in triode, and the LSB spread 0.6 to 2.4 mV over corners
+xda d_h d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
+xma ref d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
+* 100 units: 1.1 mV LSB at tt (0.83 mV at ss_cold, 1.29 mV at ff_hot, about plus or minus
+* 27 mV of range at 1.08 V)
+xdr ref ref vss vss sg13_lv_nmos w=50u l=2u ng=100
 
-* binary units, 1/96 of the reference diode each; the fixed unit makes code 32 balanced
+* binary units, 1/100 of the reference diode each; the fixed unit makes code 32 balanced
 xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xu1 n1 ref vss vss sg13_lv_nmos w=1u l=2u ng=2
 xu2 n2 ref vss vss sg13_lv_nmos w=2u l=2u ng=4

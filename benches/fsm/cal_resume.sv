@@ -16,6 +16,7 @@ module cal_resume (
 
   bit start_ok = 1'b0;
   bit resumed = 1'b0;
+  bit reset_seen = 1'b0;
   integer start_i, start_q;
 
   // A bad start file keeps the FSM in reset, so cal_done never rises.
@@ -51,12 +52,17 @@ module cal_resume (
     end
   end
 
-  // Jump into the high-gain Q pass at step 2 on the first falling edge after reset release.
-  // The FSM then runs its own track slot, steps 2 and 1 and the end of the search.
+  // Jump into the high-gain Q pass at step 2 on the first falling edge after the release of a
+  // reset that was seen low. The FSM then runs its own track slot, steps 2 and 1 and the end of
+  // the search. A falling clock edge before the reset pulse (the clock starts at 0, so time zero
+  // is one) must not resume: the reset would then clear the start codes again.
+  always @(negedge rst_n) begin
+    reset_seen = 1'b1;
+    resumed = 1'b0;
+  end
+
   always @(negedge clk) begin
-    if (rst_n !== 1'b1) begin
-      resumed = 1'b0;
-    end else if (start_ok && !resumed) begin
+    if (rst_n === 1'b1 && reset_seen && start_ok && !resumed) begin
       resumed = 1'b1;
       fsm.reset_sync = 2'b11;
       fsm.state = fsm.TRACK;

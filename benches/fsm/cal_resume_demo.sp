@@ -5,9 +5,11 @@ cal_resume in d_cosim around a fake leakage detector
 
 * clock (25 MHz) and reset
 Vclk clk_a 0 PWL(0 0 0.5n 0 20n 0 20.5n 1.2 40n 1.2 40.5n 0) r=0.5n
-Vrst rst_a 0 PWL(0 0 30.3n 0 30.8n 1.2)
+* reset pulse after time zero, so the wrapper sees rst_n fall
+Vrst rst_a 0 PWL(0 1.2 5n 1.2 5.5n 0 30.3n 0 30.8n 1.2)
+* one threshold: with two, an edge passes through unknown and Icarus sees two rising edges
 Ain [clk_a rst_a] [clk rst_n] in_bridge
-.model in_bridge adc_bridge in_low=0.5 in_high=0.7
+.model in_bridge adc_bridge in_low=0.6 in_high=0.6
 
 * calibration FSM
 Afsm [clk rst_n cmp_lower]

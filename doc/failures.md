@@ -111,12 +111,19 @@ next step; the row stays open until then.
 
 ## Trim LSB spreads with corner
 
-The cal bench prints the equivalent LSB on each axis: 0.60 to 0.74 mV at ss_cold, 1.04 to 1.19 mV
-at tt and 2.22 to 2.43 mV at ff_hot (5 mismatch samples each). The replica tracks the Gm stage,
-but the subtracting mirror's Vds error moves with corner by more than the replica corrects. At
-ss_cold the range shrinks to about plus or minus 20 mV, and at ff_hot one LSB of residual costs
-about 6 dB of suppression (35.9 dBc worst sample). A cascoded subtracting mirror with both drains
-held at one voltage is the fix; the trim_dac has not been changed yet.
+The cal bench printed an equivalent LSB of 0.60 to 0.74 mV at ss_cold, 1.04 to 1.19 mV at tt and
+2.22 to 2.43 mV at ff_hot (5 mismatch samples each). An operating point of the DAC beside the main
+Gm cell showed why: the subtracting mirror (6/2 against a 48/2 reference diode) held its diode at
+0.64 V and its output at 0.29 V at tt (0.76 and 0.27 V at ff_hot), half in triode, so the
+reference ran 46 % above the replica's difference at tt and 122 % above at ff_hot; the unequal
+drains also unbalanced the replica pair itself. The replica's 0.92 um degeneration device and
+0.5 um tails did not follow the main cell's 4.6 um and 1 um devices either. The fix: the mirror
+and the reference diode at one current density (128/2 against 50/2), so their drains sit within
+40 mV; 256 mV of replica drive, so the difference is 0.4 of the smaller current and a mirror error
+is multiplied by 2.5, not 6; the replica's tails and degeneration at the main cell's lengths and
+finger widths; 100 reference units for 1.1 mV at tt. The operating point now gives 0.83, 1.08 and
+1.28 mV at ss_cold, tt and ff_hot, of which 0.9 to 1.1 is the intended scaling with vdd. The cal
+bench at tt prints 1.13 to 1.23 mV.
 
 ## Function bench runs past its time-out
 
@@ -144,3 +151,35 @@ the detector was sized for (the preamplifier gives more gain than planned, and t
 grows at ff_hot). The held sample at 2 LSB sat near the top of the high-gain range, where the
 comparator stops resolving. Fixing it means a smaller detector input coupling or less high gain,
 re-proven on the detector bench, together with the DAC's LSB spread; the rows stay open.
+
+## FSM resumed before the reset pulse
+
+With the reset pulse moved after time zero, the whole-circuit run at ss_cold ended with code bits
+at half of vdd (unknown from the bridge) and no cal_done; the runs at tt and ff_hot were stopped.
+The resume wrapper took over at the first falling clock edge with rst_n high, and the clock's
+step from unknown to 0 at time zero counts as one: the start codes went in at time zero, the
+reset pulse cleared them, and the FSM began its full search from code 32, which cannot end within
+1.2 us. A deck of the FSM and its bridges alone, with the old wrapper, held code 32 past 200 ns.
+The wrapper now resumes only after it has seen rst_n fall, the same deck shows the start codes
+from 30 ns, and the function bench fails unless the codes at 60 ns are the start codes.
+
+## Code lines at half of vdd in the whole-circuit run
+
+Once the resume worked, a 150 ns run at ss_cold still showed every code line that should be high
+at 0.54 V, half of vdd, while the detector controls reached vdd. The FSM's digital code nets
+carried the names of the analog pins they drive through 50 ohm (ci0 to cq5), and ngspice tied
+the two; the detector controls had digital names of their own (en_d and so on) and were whole.
+The digital code nets are now named ci0_d to cq5_d. Every earlier whole-circuit run, the ff_hot
+run of the note on the detector below among them, had its codes at half of vdd, so the buffers in
+tx_top read them by their own threshold at each corner.
+
+## FSM clocked twice a period in d_cosim
+
+The first whole-circuit run at tt after the two fixes above ended 5 LSB off at 28.6 dBc, with
+cal_done at 0.37 us and neither a comparator strobe nor a swap in the whole run. The bench's input
+bridge had two thresholds (0.4 and 0.6 of vdd), so every clock edge passed through unknown, and
+Icarus counts 0 to x and x to 1 as two rising edges: the FSM ran two states a clock period, its
+one-cycle strobe and swap lasted a fraction of a nanosecond, and each trial was kept on a stale
+comparator output. A deck of the FSM and its bridges alone showed the same timeline, and the
+same FSM in plain Icarus did not. The bridge now has one threshold at half of vdd, and the deck
+alone gives the FSM's own slot timing (track from 52 to 132 ns, strobes at 232 and 312 ns).
