@@ -27,8 +27,8 @@ OFFSET_Q = -14e-3
 # first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated.
 COSIM_OPTIONS = "reltol=1e-3"
 RESET_RELEASE = 20e-9
-# the wrapper loads the start codes at the falling clock edge of 30 ns; the track slot holds
-# them until the first trial, after 100 ns
+# the wrapper loads the start codes at the falling clock edge of 30 ns, and they hold through
+# the last wait cycles and the track slot until the first trial, near 290 ns
 RESUME_CHECK = 60e-9
 TONE_START = 1.085e-6
 WINDOW = (TONE_START + 15e-9, TONE_START + 115e-9)

@@ -32,7 +32,7 @@ Status says what has been run on this design so far.
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
      - open: at the -4 dBm input the tails are 0.10 V (tt) and 0.13 V (ss_cold) short of
-       saturation, and the output P1dB misses at ss_cold (-4.17 dBm)
+       saturation, and the output P1dB misses at ss_cold (-4.05 dBm after the preamplifier's common-mode fix)
    * - 3
      - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
        falls below the limit.
@@ -74,8 +74,9 @@ Status says what has been run on this design so far.
      - The transistor run starts from the model's codes with Q moved 2 LSB away, tracks, then runs
        steps 2 and 1 in both directions.
      - function bench; runs with the comparator stuck at each level and with swapped inputs
-     - open: at ff_hot the run undid every trial and ended 2 LSB off (detector saturated, see
-       doc/failures.md); the runs with the comparator stuck and swapped are not yet recorded
+     - open: the run at tt keeps a first trial that raises the carrier and ends 4 LSB off at
+       28.64 dBc, and at ss_cold every trial is undone (2 LSB off); the runs with the comparator
+       broken show nothing until the normal run meets its row (Design failures, last note)
    * - 8
      - The one-direction halving search cannot reach some codes (a null at code 3 ends 1 LSB off).
      - minor

@@ -17,8 +17,13 @@ xk1_p d1_p vdd k1_p vss sg13_lv_nmos w=32u l=0.13u ng=8
 xk1_n d1_n vdd k1_n vss sg13_lv_nmos w=32u l=0.13u ng=8
 xl1_p vdd d1_p inductor l=2n
 xl1_n vdd d1_n inductor l=2n
-* tuning to 5.25 GHz and a low-Q load for gain near 2
-xc1 d1_p d1_n cap_cmim w=9.7u l=9.7u
+* tuning to 5.25 GHz and a low-Q load for gain near 2. The tuning capacitor is split in two
+* of twice the value with a resistor from the middle to vss: the differential carrier sees the
+* same capacitance and never the resistor, while the common mode, which the differential
+* capacitor left tuned only by parasitics near 8.3 GHz, sees a low-Q load
+xc1p d1_p cm1 cap_cmim w=13.7u l=13.7u
+xc1n d1_n cm1 cap_cmim w=13.7u l=13.7u
+xrcm1 cm1 vss vss rppd w=5u l=2u ; 118 ohm, near the split capacitors' reactance at 8.3 GHz
 xr1 d1_p d1_n vss rppd w=2u l=12u
 
 * stage 2, 6.7 mA a side at tt, so that ss_cold keeps over 4 mA
@@ -32,6 +37,9 @@ xk2_p drv_p vdd k2_p vss sg13_lv_nmos w=100u l=0.13u ng=25
 xk2_n drv_n vdd k2_n vss sg13_lv_nmos w=100u l=0.13u ng=25
 xl2_p vdd drv_p inductor l=1.2n
 xl2_n vdd drv_n inductor l=1.2n
-* tuning to 5.25 GHz with the balun input
-xc2 drv_p drv_n cap_cmim w=13.7u l=13.7u
+* tuning to 5.25 GHz with the balun input, split as in stage 1: without it the two stages
+* and the mixer load oscillated in common mode at 8.3 GHz, 17 mV peak at the drains
+xc2p drv_p cm2 cap_cmim w=19.4u l=19.4u
+xc2n drv_n cm2 cap_cmim w=19.4u l=19.4u
+xrcm2 cm2 vss vss rppd w=10u l=2u ; 59 ohm
 .ends preamp

@@ -53,8 +53,9 @@ module cal_resume (
   end
 
   // Jump into the high-gain Q pass at step 2 on the first falling edge after the release of a
-  // reset that was seen low. The FSM then runs its own track slot, steps 2 and 1 and the end of
-  // the search. A falling clock edge before the reset pulse (the clock starts at 0, so time zero
+  // reset that was seen low. The FSM then waits its last three cycles with the detector enabled
+  // (its own wait is sixteen; the first track ends 220 ns after the enable, where the block bench
+  // has the detector settled), runs its own track slot, steps 2 and 1 and the end of the search. A falling clock edge before the reset pulse (the clock starts at 0, so time zero
   // is one) must not resume: the reset would then clear the start codes again.
   always @(negedge rst_n) begin
     reset_seen = 1'b1;
@@ -65,8 +66,8 @@ module cal_resume (
     if (rst_n === 1'b1 && reset_seen && start_ok && !resumed) begin
       resumed = 1'b1;
       fsm.reset_sync = 2'b11;
-      fsm.state = fsm.TRACK;
-      fsm.count = 4'd0;
+      fsm.state = fsm.WAIT;
+      fsm.count = 4'd13;
       fsm.pass = 1'b1;
       fsm.axis = 1'b1;
       fsm.step = 5'd2;

@@ -27,21 +27,24 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Conversion gain | at least 3 dB | 6.86 dB (both channels 3.85 dB) | tt | schematic | `signoff sim signoff/upmix.toml gain --corner tt` |
-| Conversion gain | at least 3 dB | 3.76 dB | ss_cold | schematic | `... gain --corner ss_cold` |
-| Conversion gain | at least 3 dB | 8.08 dB | ff_hot | schematic | `... gain --corner ff_hot` |
-| Output P1dB | at least -4 dBm | +1.75 dBm | tt | schematic | `... gain --corner tt` |
-| Output P1dB | at least -4 dBm | -4.17 dBm, unmet | ss_cold | schematic | `... gain --corner ss_cold` |
+| Conversion gain | at least 3 dB | 3.68 dB | ss_cold | schematic | `... gain --corner ss_cold` |
+| Conversion gain | at least 3 dB | 8.10 dB | ff_hot | schematic | `... gain --corner ff_hot` |
+| Output P1dB | at least -4 dBm | +1.95 dBm | tt | schematic | `... gain --corner tt` |
+| Output P1dB | at least -4 dBm | -4.05 dBm, unmet | ss_cold | schematic | `... gain --corner ss_cold` |
 | Output P1dB | at least -4 dBm | above +4.0 dBm (less than 1 dB compressed at the largest input) | ff_hot | schematic | `... gain --corner ff_hot` |
-| Upper sideband over image | at least 28 dB | 60.2 dB | tt | schematic | `... gain --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.95 to 53.09 dBc | tt | schematic | `... cal --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.47 to 61.19 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 35.89 to 50.48 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
-| Carrier suppression before trim (codes 32, 32) | printed | 20.20 to 28.90 dBc | tt | schematic | `... cal --corner tt` |
-| Equivalent offset before and after trim | printed | 4.52 to 12.31 mV before, 0.28 to 0.90 mV after | tt | schematic | `... cal --corner tt` |
-| Sideband rejection, 5 mismatch samples | at least 28 dB | 44.60 to 56.90 dB (tt), 41.61 to 49.32 dB (ss_cold), 44.79 to 58.58 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
-| Supply current, detector disabled | at most 26 mA | 21.98 mA | tt | schematic | `... current --corner tt` |
+| Upper sideband over image | at least 28 dB | 61.3 dB | tt | schematic | `... gain --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.19 to 48.61 dBc | tt | schematic | `... cal --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.84 to 57.07 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 41.67 to 49.13 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
+| Carrier suppression before trim (codes 32, 32) | printed | 20.38 to 29.08 dBc | tt | schematic | `... cal --corner tt` |
+| Equivalent offset before and after trim | printed | 4.43 to 12.06 mV before, 0.47 to 0.98 mV after | tt | schematic | `... cal --corner tt` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 44.11 to 63.95 dB (tt), 41.29 to 50.65 dB (ss_cold), 44.54 to 58.11 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
+| Supply current, detector disabled | at most 26 mA | 21.94 mA | tt | schematic | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-| FUNCTION_ROWS
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 28.64 dBc, unmet (final Q code 49 against the model's 45) | tt | schematic | `... function --corner tt` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 35.76 dBc (Q code 2 LSB off) | ss_cold | schematic | `... function --corner ss_cold` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | no value: the last run stopped at 0.92 us | ff_hot | schematic | `... function --corner ff_hot` |
+| Final code error against the model's code | at most 1 LSB | 4 LSB (tt), 2 LSB (ss_cold), unmet | tt, ss_cold | schematic | `... function --corner CORNER` |
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.18 dB | tt | schematic | `... detector --corner tt` |

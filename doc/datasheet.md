@@ -55,7 +55,7 @@ by doc/plots.py from the runs named in their footnotes.
 
 ![Compression at tt](compression.png)
 
-![Last calibration steps at tt](calibration.png)
+![Last calibration steps at tt; this run keeps a wrong first trial and ends 4 LSB off](calibration.png)
 
 ## Recorded runs
 
@@ -63,13 +63,16 @@ The function bench was run once at tt with the comparator broken in three ways, 
 tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
 1 LSB from the model's code.
 
-These runs have not been recorded yet. The first set was stopped when the bench turned out to
-hold reset from time zero, which left the FSM unknown at tt (doc/failures.md); the bench has
-been mended, and the three runs stand on the pending list.
+The three runs were made once on the bench before its last fixes (the FSM resumed on time but
+was still clocked twice a period) and ended 2, 5 and 2 LSB off. The normal run ends 4 LSB off at
+tt as well (see the README's results), so these runs do not yet show that the bench catches a
+broken comparator; they stand on the pending list until the normal run meets its row.
 
 Wall times of the benches at tt on this 8-core machine, with other runs sharing it: gain 4 min
 23 s, cal 4 min 31 s (five mismatch samples in parallel), detector 4 min 30 s, current 27 s, fsm
-17 s, startup and s22 a few seconds each, function FUNCTION_TIME. CI_TIME
+17 s, startup and s22 a few seconds each, function 32 min (three corners in parallel with the cal
+runs; 1.2 us of the whole circuit at reltol 1e-3). .ci/run prints the wall time of its sign-off
+runs at its end.
 
 ## Not done yet
 

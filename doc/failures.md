@@ -8,7 +8,9 @@ schematic runs at tt unless the entry says otherwise.
 The first transient of the whole chain showed a 7.4 GHz tone of 0.35 V at the output with no
 baseband drive. Both common-source stages had tuned loads at the drain and a tuned network at
 the gate, and Cgd closed the loop (a tuned-input, tuned-output oscillator). A cascode device on
-each stage, gate at vdd, removed the feedback path, and the chain has been quiet since.
+each stage, gate at vdd, removed the feedback path. That output tone went away, but a
+common-mode oscillation near 8.3 GHz, which the balun hides from the output, stayed unseen until
+the whole-circuit runs (see "Preamplifier oscillating in common mode at 8.3 GHz").
 
 ## LO gates started far off their bias
 
@@ -41,7 +43,7 @@ subtracts them sees about 0.2 V more Vds on its diode than on its output, and wi
 difference only 6 % of the replica current this made the reference 28 % to 46 % high. The
 replica input was raised to 128 mV (a quarter of the difference is then the signal), and the
 reference diode ratio was set to 96 units for a 1 mV LSB at tt. The error still moves with
-corner; see signoff/pending.
+corner, until the rework in "Trim LSB spreads with corner".
 
 ## Offsets under mismatch far beyond the budget
 
@@ -145,12 +147,12 @@ pulls it low and releases it at 20 ns.
 ## Detector saturated by a 2 LSB start at ff_hot
 
 At ff_hot the resumed search started 2 LSB from the model's code and undid every trial, ending
-2 LSB off at 29.6 dBc, although the carrier at the output fell from 3.9 mV to 0.46 mV at the
-right trial. One LSB is 1.83 mV at the tap at tt and about 4.6 mV at ff_hot, against the 1 mV
-the detector was sized for (the preamplifier gives more gain than planned, and the DAC's LSB
-grows at ff_hot). The held sample at 2 LSB sat near the top of the high-gain range, where the
-comparator stops resolving. Fixing it means a smaller detector input coupling or less high gain,
-re-proven on the detector bench, together with the DAC's LSB spread; the rows stay open.
+2 LSB off at 29.6 dBc. That run had three faults of the bench and one of the circuit, found
+later and noted below: the FSM resumed before the reset pulse, its code lines stood at half of
+vdd, it was clocked twice a period, and the preamplifier oscillated at 8.3 GHz. The reading that
+the detector's range was too small for the tap's LSB came from that run and is withdrawn. What
+stands: one LSB is about 1.8 mV peak at the tap at tt, against the 1 mV the detector was sized
+for, because the preamplifier gives more gain than planned.
 
 ## FSM resumed before the reset pulse
 
@@ -183,3 +185,29 @@ one-cycle strobe and swap lasted a fraction of a nanosecond, and each trial was 
 comparator output. A deck of the FSM and its bridges alone showed the same timeline, and the
 same FSM in plain Icarus did not. The bridge now has one threshold at half of vdd, and the deck
 alone gives the FSM's own slot timing (track from 52 to 132 ns, strobes at 232 and 312 ns).
+
+## Preamplifier oscillating in common mode at 8.3 GHz
+
+With the bench's timing mended, the run at tt still kept a trial that raised the carrier at the
+output from 1.26 to 3.02 mV. The detector's square-law node sat at vdd in the whole-circuit run
+while the block bench put it at 77 mV for the same tap carrier. Saving the tap showed a tone near
+8.3 GHz, 7 to 13 mV in common mode and 2 to 3 mV differential, with the detector both enabled and
+disabled; with the detector taken out it rose to 17 mV and stayed for the whole 80 ns run at a
+fixed frequency, so it was an oscillation of the preamplifier and mixer load, not ringing. The
+tuning capacitors of both preamplifier stages sat across the pair, so the common mode was tuned
+only by the parasitics and kept the inductors' Q. Each is now split into two of twice the value
+with 118 and 59 ohm from the middle to vss: the carrier at the tap stayed at 2.92 mV and the 8.3
+GHz tone fell to 0.3 mV, the residue of the start. The detector's square law adds the two sides,
+so it answers common mode as strongly as the carrier; it stays so for now, and a common-mode
+tone at the tap would blind it again.
+
+## First trial kept in the wrong direction at tt (open)
+
+With the preamplifier quiet, the run at tt still started at Q code 47 (the model's 45 plus 2),
+kept its first trial, 49, with both strobes saying lower, and ended 4 LSB off at 28.64 dBc; at
+ss_cold every trial was undone and the codes stayed 2 LSB off (35.76 dBc). The resume had
+enabled the detector only 20 ns before its first track, against sixteen cycles in the FSM's own
+wait, so the wrapper now waits the last three cycles with the detector enabled (the first hold
+comes 220 ns after the enable). The outcome at tt did not change. In the detector block bench
+the same step (a held 3.7 mV, then 8.9 mV) is read as not lower at both strobes, so the whole
+circuit differs from the block bench in a way not yet found; the rows stay open.
