@@ -78,7 +78,7 @@ def code_at(wave, prefix, vdd, time=None):
     for bit in range(6):
         level = wave[f"v({prefix}{bit})"][index] / vdd
         if 0.2 < level < 0.8:
-            raise RunError(f"{prefix}{bit} ends at {level:.2f} of vdd")
+            raise RunError(f"{prefix}{bit} is at {level:.2f} of vdd, neither low nor high")
         value |= int(level > 0.5) << bit
     return value
 

@@ -55,8 +55,9 @@ module cal_resume (
   // Jump into the high-gain Q pass at step 2 on the first falling edge after the release of a
   // reset that was seen low. The FSM then waits its last three cycles with the detector enabled
   // (its own wait is sixteen; the first track ends 220 ns after the enable, where the block bench
-  // has the detector settled), runs its own track slot, steps 2 and 1 and the end of the search. A falling clock edge before the reset pulse (the clock starts at 0, so time zero
-  // is one) must not resume: the reset would then clear the start codes again.
+  // has the detector settled), runs its own track slot, steps 2 and 1 and the end of the search.
+  // A falling clock edge before the reset pulse (the clock starts at 0, so time zero is one) must
+  // not resume: the reset would then clear the start codes again.
   always @(negedge rst_n) begin
     reset_seen = 1'b1;
     resumed = 1'b0;

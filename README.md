@@ -43,8 +43,8 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 28.64 dBc, unmet (final Q code 49 against the model's 45) | tt | schematic | `... function --corner tt` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 35.76 dBc (Q code 2 LSB off) | ss_cold | schematic | `... function --corner ss_cold` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | no value: the last run stopped at 0.92 us | ff_hot | schematic | `... function --corner ff_hot` |
-| Final code error against the model's code | at most 1 LSB | 4 LSB (tt), 2 LSB (ss_cold), unmet | tt, ss_cold | schematic | `... function --corner CORNER` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 33.44 dBc, unmet (Q code 2 LSB off) | ff_hot | schematic | `bash .ci/run` (signoff run, clean clone) |
+| Final code error against the model's code | at most 1 LSB | 4 LSB (tt), 2 LSB (ss_cold, ff_hot), unmet | all three | schematic | `... function --corner CORNER` |
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.18 dB | tt | schematic | `... detector --corner tt` |
