@@ -3,7 +3,7 @@ CONFIG := signoff/upmix.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test function bench signoff ci fsm clean comparator-faults
+.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -31,6 +31,11 @@ ci:
 clean:
 	rm -rf build
 
-# function bench at tt with the comparator stuck low, stuck high and swapped (about 45 min each)
+# function bench at tt with the comparator stuck low, stuck high and swapped (about 70 min each)
 comparator-faults: setup
 	python3 benches/comparator_faults.py
+
+# datasheet plots from the gain and function runs at tt that `make bench` and `make function` leave
+plots: setup
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py build/signoff/upmix.sim.gain/spec/gain/tt build/signoff/upmix.sim.function/spec/function/tt

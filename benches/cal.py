@@ -19,7 +19,8 @@ from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, measure_transmit  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
 
-# detector block bench at tt (benches/detector.sp), whose LSB is 1 mV peak at the tap
+# detector block bench at tt as first built, fed from 50 ohm sources; its LSB is 1 mV peak at the
+# tap. Driven through the preamplifier, the bench now reads within 10 % of these.
 DETECTOR_TAP = {"gain_step": 10 ** (14.18 / 10), "dead_zone": 0.62, "offset": 0.0, "sat_low": 52.4, "sat_high": 10.85}
 
 LEAKAGE_CODES = [(32, 32), (40, 32), (32, 40)]

@@ -33,6 +33,15 @@ TRIALS = {"a": ("trial_up_kept", 0), "b": ("trial_down_kept", 1),
           "d": ("trial_tie_kept", 0),
           "e": ("trial_top_down_kept", 1), "g": ("trial_low_down_kept", 1)}
 
+# the carrier at the tap may stray this far from its schedule
+TAP_TOLERANCE = 0.05
+
+# differential part of the common-mode burst, as a fraction of it (0.1 at tt)
+CM_RESIDUE = 0.2
+
+# held minus follower as a far track starts, at least
+FAR_START_MV = 150
+
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -123,6 +132,41 @@ def decision(numbers, name, supply):
     raise BenchError(f"{name} = {value} is not a logic level")
 
 
+def common_mode_rejection(numbers, differential_step_mv):
+    """Differential over common-mode level change per LSB squared at the tap, in dB."""
+    differential_tap = need(numbers, "tap_5mv_mv")
+    common_step = need(numbers, "cm_level_step_mv")
+    common_tap = need(numbers, "cm_tap_mv")
+    residue = need(numbers, "cm_tap_differential_mv")
+    if abs(differential_tap / 5 - 1) > TAP_TOLERANCE:
+        raise BenchError(f"the tap carrier is {differential_tap} mV against 5 mV scheduled")
+    if abs(common_tap / 5 - 1) > TAP_TOLERANCE:
+        raise BenchError(f"the common-mode carrier is {common_tap} mV against 5 mV scheduled")
+    if abs(residue) > CM_RESIDUE * common_tap:
+        raise BenchError(f"the common-mode burst carries {residue} mV differential")
+    if differential_step_mv <= 0:
+        raise BenchError("the differential carrier does not raise the level")
+    # Both responses are taken per amplitude squared, so that a carrier a little off
+    # its 5 mV still compares at the same power.
+    differential = differential_step_mv / differential_tap ** 2
+    # The balun is not balanced for common mode, so the burst also carries a small
+    # differential carrier. Its share of the level, at the differential response, is
+    # taken off, because the square law adds the two sides and leaves no cross term.
+    common_only = abs(common_step) - differential * residue ** 2
+    if common_only <= 0:
+        raise BenchError("the common-mode level change is within the differential residue's share")
+    return 10 * math.log10(differential / (common_only / common_tap ** 2))
+
+
+def held_errors(numbers):
+    """Held minus follower at the end of a track from far above and from far below."""
+    above = need(numbers, "track_start_hi_mv")
+    below = need(numbers, "track_start_lo_mv")
+    if above < FAR_START_MV or below > -FAR_START_MV:
+        raise BenchError(f"the far tracks started only {above} and {below} mV from the follower")
+    return need(numbers, "held_error_hi_mv"), need(numbers, "held_error_lo_mv")
+
+
 def figures(numbers, supply):
     out = {}
     for name in ("tap_cap_en_ff", "tap_cap_dis_ff", "idd_en_ma", "idd_dis_ua"):
@@ -162,6 +206,9 @@ def figures(numbers, supply):
     out["sat_high_lsb"] = min(saturation(local_slopes(high), threshold), range_limit(high))
     out["sat_low_lsb"] = min(saturation(local_slopes(low), threshold / LOW_GAIN_POWER_RATIO),
                              range_limit(low))
+
+    out["cmrr_db"] = common_mode_rejection(numbers, 1e3 * (by_amplitude[5] - by_amplitude[0]))
+    out["held_error_hi_mv"], out["held_error_lo_mv"] = held_errors(numbers)
 
     errors = 0
     for trial, (name, expected) in TRIALS.items():

@@ -58,8 +58,9 @@ Status says what has been run on this design so far.
      - Two-direction search at every step, swapped double strobe, 14 dB gain step, high gain
        monotonic to 10 LSB and low gain to 50 LSB.
      - detector block bench; fsm bench swept over plus or minus 30 LSB
-     - built; fsm bench in CI (0 failures); detector block bench at tt meets 14.18 dB, a
-       0.62 LSB squared dead zone and saturation at 10.85 and 52.37 LSB; other corners not run
+     - built; fsm bench in CI (0 failures); detector block bench at tt, driven through the
+       preamplifier and tx_top's control inverters, meets its gain step, dead zone and both
+       saturation rows (README); other corners not run
    * - 6
      - A trial clamped to the present code compares a level with itself, and with ties read as
        lower the codes run to a rail; a blind detector drove the codes to 63 and 63.
@@ -74,9 +75,9 @@ Status says what has been run on this design so far.
      - The transistor run starts from the model's codes with Q moved 2 LSB away, tracks, then runs
        steps 2 and 1 in both directions.
      - function bench; runs with the comparator stuck at each level and with swapped inputs
-     - open: the run at tt keeps a first trial that raises the carrier and ends 4 LSB off at
-       28.64 dBc, and at ss_cold every trial is undone (2 LSB off); the runs with the comparator
-       broken show nothing until the normal run meets its row (Design failures, last note)
+     - met: the function bench ends 0, 1 and 0 LSB from the model's code at tt, ss_cold and
+       ff_hot once the detector's oscillation was removed; the recorded runs with the comparator
+       broken are in the datasheet
    * - 8
      - The one-direction halving search cannot reach some codes (a null at code 3 ends 1 LSB off).
      - minor
@@ -109,3 +110,84 @@ Status says what has been run on this design so far.
      - the function bench holds the baseband quiet until cal_done; the detector bench's
        saturation figures show a 126 LSB sideband is beyond both gains
      - fixed in the documents
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was then read at a design review, with the function run's detector
+nodes saved and the leak deck swept over five Q codes. Its findings continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - In the whole circuit the detector's stage 2 drains oscillate in common mode near 6 GHz for
+       the whole function run, so `live` and the held sample sit near vdd and the comparator
+       decides on its offset. The cascode gates of both tuned stages hang on a minimum inverter,
+       the tanks' common mode is untuned, and the square law adds both sides.
+     - critical
+     - Every line both sides share is decoupled with cap_cmim, each tank's tuning capacitor is
+       split with a resistor to vss, and the block bench drives the detector through the
+       preamplifier and tx_top's inverters.
+     - stability bench; function bench at every corner; detector bench prints its common-mode
+       rejection
+     - fixed in the circuit (Design failures, "Detector oscillating in common mode near 6 GHz");
+       function met at every corner; the square law still adds both sides (8.7 dB common-mode
+       rejection at tt); stability bench not built
+   * - 13
+     - A stability figure that leaves out 100 MHz around each LO harmonic cannot see an
+       oscillation near 5.25 GHz.
+     - serious
+     - The stability bench also runs with the LO off and counts every tone above 100 MHz.
+     - stability bench
+     - open: no stability bench yet
+   * - 14
+     - One trim code gives about 2 mV at the tap at tt and 1.1 to 2.8 mV over the corners, so a
+       detector sized in tap millivolts at tt cannot hold its window at both extreme corners.
+     - serious
+     - The window counts in codes at the extreme corners, from a lower comparator offset and a
+       flatter preamplifier gain.
+     - detector bench at every corner, from its own leak points
+     - open
+   * - 15
+     - The plan's CPU budget is five times low for the whole circuit.
+     - serious
+     - Measured rates in the plan, a CPU table per bench in the README, block benches through the
+       next stage's copy, faults aimed at short decks.
+     - README's table; CI wall time
+     - open: the README tables each bench's wall time at tt; the function bench takes about 70
+       minutes a corner with the working detector
+   * - 16
+     - A model gain fitted to the whole-circuit gain deck agrees with it by construction.
+     - serious
+     - The model's gain is assembled from block decks and compared with the extracted core.
+     - model bench; degeneration fault
+     - open: no model yet
+   * - 17
+     - The detector bench's comparator offset and level limit are tt numbers typed into its
+       post-processing.
+     - serious
+     - The bench finds its threshold, level limit and carrier per code at its own corner.
+     - detector bench at every corner
+     - open
+   * - 18
+     - The preamplifier's stage 2 bias comes from one 0.8/0.13 um diode mirrored 1:125, so
+       mismatch moves the gain of the cal bench's samples from 1.9 to 4.9 dB at ss_cold.
+     - critical
+     - A reference device of the stage's own length, at a ratio near 1:10, beside it.
+     - gain bench; the cal bench's gain of each sample; crossings
+     - open
+   * - 19
+     - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
+       held sample is taken about 50 mV high and a trial 4 codes off is kept.
+     - critical
+     - Bias the follower from a PMOS mirror of the bias block's current.
+     - detector bench prints the held sample's error at the end of a track; function at ss_cold
+     - fixed: 59 uA at ss_cold; function at ss_cold ends 1 LSB from the model's code

@@ -3,7 +3,8 @@
     python3 doc/plots.py GAIN_RUN FUNCTION_RUN
 
 GAIN_RUN is a gain bench folder (holding sweep0.5 to sweep5), FUNCTION_RUN a function bench folder
-(holding function_wave). The plots are written to doc/.
+(holding function_wave), each as `signoff sim` leaves it, so that its last part names the corner.
+The plots are written to doc/.
 """
 
 import math
@@ -46,7 +47,7 @@ def compression(run):
     axis.set_ylabel("output power into 50 ohm (dBm)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    footnote(figure, f"schematic, {run.name}, 50 MHz tone; made by doc/plots.py from {run}")
+    footnote(figure, f"schematic, signoff sim signoff/upmix.toml gain --corner {run.name}, 50 MHz tone; doc/plots.py")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(HERE / "compression.png", dpi=110)
 
@@ -65,7 +66,7 @@ def calibration(run):
         bottom.text(-0.02, 1.1 * offset + 0.4, name, fontsize=6, ha="right", va="center")
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
-    footnote(figure, f"schematic, {run.name}; made by doc/plots.py from {run}")
+    footnote(figure, f"schematic, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
     figure.tight_layout(rect=(0.08, 0.04, 1, 1))
     figure.savefig(HERE / "calibration.png", dpi=110)
 

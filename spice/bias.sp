@@ -1,5 +1,5 @@
 * Constant-gm bias with wide-swing cascode mirrors and start-up
-.subckt bias ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q vdd vss
+.subckt bias ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q ibp_det vdd vss
 
 * constant-gm core, 50 uA: I = 1/(2 k'n (W/L)1 R^2) for K = 4
 xmp1 a1 vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
@@ -36,4 +36,5 @@ xoc3 ibn_det vpc b3 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xon1 ibp_mix vn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xon2 ibp_dac_i vn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xon3 ibp_dac_q vn vss vss sg13_lv_nmos w=4u l=1u ng=1
+xon4 ibp_det vn vss vss sg13_lv_nmos w=4u l=1u ng=1
 .ends bias

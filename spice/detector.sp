@@ -1,9 +1,18 @@
 * LO-leakage detector, enabled only during calibration
-.subckt detector tap_p tap_n det_en det_gain det_track det_swap cmp_clk cmp_lower ib vdd vss
+.subckt detector tap_p tap_n det_en det_gain det_track det_swap cmp_clk cmp_lower ib ibp vdd vss
 
 * gate bias for both gain stages
 xdib ib ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; 50 uA, mirrored into both stages
-xcib ib vss cap_cmim w=10u l=10u ; keeps RF off the shared bias line
+xcib ib vss cap_cmim w=26u l=26u ; 1 pF, keeps RF off the line both stages share
+
+* cascode gates
+* Each stage's cascode gates get their own line, filtered from det_en. On the bare enable
+* line (a minimum inverter) the common mode of both stages closed a loop through the
+* cascodes' Cgd and oscillated near 6 GHz.
+xrk1 det_en kg1 vss rppd w=1u l=8u ; 2 kohm, 4 ns with the cap
+xck1 kg1 vss cap_cmim w=36u l=36u ; 2 pF, 13 ohm at 6 GHz
+xrk2 det_en kg2 vss rppd w=1u l=8u
+xck2 kg2 vss cap_cmim w=36u l=36u
 
 * stage 1
 * The input gates stay biased from ib when det_en is low, and the cascodes then cut
@@ -15,11 +24,14 @@ xra_p ib g1_p vss rppd w=0.5u l=40u ; 21 kohm, far above the gate reactance
 xra_n ib g1_n vss rppd w=0.5u l=40u
 xm1_p k1_p g1_p vss vss sg13_lv_nmos w=11u l=0.25u ng=4 ; 0.8 mA a side
 xm1_n k1_n g1_n vss vss sg13_lv_nmos w=11u l=0.25u ng=4
-xk1_p d1_p det_en k1_p vss sg13_lv_nmos w=16u l=0.13u ng=4 ; cascode, also the enable
-xk1_n d1_n det_en k1_n vss sg13_lv_nmos w=16u l=0.13u ng=4
+xk1_p d1_p kg1 k1_p vss sg13_lv_nmos w=16u l=0.13u ng=4 ; cascode, also the enable
+xk1_n d1_n kg1 k1_n vss sg13_lv_nmos w=16u l=0.13u ng=4
 xl1_p vdd d1_p inductor l=12n ; Q = 10, about 4 kohm parallel at 5.25 GHz
 xl1_n vdd d1_n inductor l=12n
-xct1 d1_p d1_n cap_cmim w=2.95u l=2.95u ; tunes stage 1 to 5.25 GHz
+* tuning, split in two of twice the value so that the common mode sees a low-Q load
+xc1p d1_p cm1 cap_cmim w=4.17u l=4.17u ; with xc1n, tunes stage 1 to 5.25 GHz
+xc1n d1_n cm1 cap_cmim w=4.17u l=4.17u
+xrcm1 cm1 vss vss rppd w=1u l=1.8u ; 500 ohm, half the split capacitor's reactance at 6 GHz
 
 * gain step
 xgs d1_p det_gain gain_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; on in low gain, its Ron is part of the shunt
@@ -32,11 +44,13 @@ xrb_p ib g2_p vss rppd w=0.5u l=40u
 xrb_n ib g2_n vss rppd w=0.5u l=40u
 xm2_p k2_p g2_p vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; 0.9 mA a side
 xm2_n k2_n g2_n vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xk2_p d2_p det_en k2_p vss sg13_lv_nmos w=16u l=0.13u ng=4 ; cascode, keeps the two tuned stages stable
-xk2_n d2_n det_en k2_n vss sg13_lv_nmos w=16u l=0.13u ng=4
+xk2_p d2_p kg2 k2_p vss sg13_lv_nmos w=16u l=0.13u ng=4 ; cascode, keeps the two tuned stages stable
+xk2_n d2_n kg2 k2_n vss sg13_lv_nmos w=16u l=0.13u ng=4
 xl2_p vdd d2_p inductor l=12n
 xl2_n vdd d2_n inductor l=12n
-xct2 d2_p d2_n cap_cmim w=2.5u l=2.5u ; tunes stage 2 with the square-law gates
+xc2p d2_p cm2 cap_cmim w=3.54u l=3.54u ; with xc2n, tunes stage 2 with the square-law gates
+xc2n d2_n cm2 cap_cmim w=3.54u l=3.54u
+xrcm2 cm2 vss vss rppd w=1u l=1.8u
 
 * square law
 * Biased near weak inversion, so the exponential small-signal law hands over to the
@@ -54,9 +68,13 @@ xrl live vss vss rppd w=2u l=33u ; 4.3 kohm, 6 mV per LSB squared
 xcf live vss cap_cmim w=28u l=28u ; 1.2 pF, 5 ns with the load
 
 * follower
-* Its drain returns through the enable switch, so it draws nothing while det_en is low
-* although its load is biased from ib.
-xfs follow ib vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; 110 uA, slews the hold caps within the track pulse
+* Its drain returns through the enable switch, so it draws nothing while det_en is low. The
+* load is a PMOS mirror of the bias block's sinking output: from the NMOS line ib its current
+* collapsed at 1.08 V and -20 C, and the held node no longer settled within the track.
+xdpb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 50 uA from the bias block
+xpsw pb det_en ibp vss sg13_lv_nmos w=2u l=0.13u ng=1 ; no diode current while disabled
+xcpb pb vdd cap_cmim w=14u l=14u
+xfs follow pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; 100 uA, settles the hold caps within 2 ns
 xsf bias_en live follow follow sg13_lv_pmos w=80u l=0.2u ng=16 ; own well, weak inversion, gain 0.94
 
 * held sample

@@ -9,7 +9,7 @@ xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
 + code_q0 code_q1 code_q2 code_q3 code_q4 code_q5
 + det_en det_gain det_track det_swap cmp_clk cmp_lower vdd vss
 
-xbias ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q vdd vss bias
+xbias ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q ibp_det vdd vss bias
 
 xmix bbi_p bbi_n bbq_p bbq_n loi_p loi_n loq_p loq_n mix_p mix_n
 + fi_p fi_n fq_p fq_n ibn_mix ibp_mix vdd vss iq_mixer
@@ -44,7 +44,7 @@ xbs1 det_swap swap_n vdd vss buf_inv
 xbs2 swap_n swap_b vdd vss buf_inv
 xbc1 cmp_clk clk_n vdd vss buf_inv
 xbc2 clk_n clk_b vdd vss buf_inv
-xdet drv_p drv_n en_b gain_b track_b swap_b clk_b lower ibn_det vdd vss detector
+xdet drv_p drv_n en_b gain_b track_b swap_b clk_b lower ibn_det ibp_det vdd vss detector
 xbo1 lower lower_n vdd vss buf_inv
 xbo2 lower_n cmp_lower vdd vss buf_inv
 

@@ -33,24 +33,27 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Output P1dB | at least -4 dBm | -4.05 dBm, unmet | ss_cold | schematic | `... gain --corner ss_cold` |
 | Output P1dB | at least -4 dBm | above +4.0 dBm (less than 1 dB compressed at the largest input) | ff_hot | schematic | `... gain --corner ff_hot` |
 | Upper sideband over image | at least 28 dB | 61.3 dB | tt | schematic | `... gain --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.19 to 48.61 dBc | tt | schematic | `... cal --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.84 to 57.07 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 41.67 to 49.13 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
-| Carrier suppression before trim (codes 32, 32) | printed | 20.38 to 29.08 dBc | tt | schematic | `... cal --corner tt` |
-| Equivalent offset before and after trim | printed | 4.43 to 12.06 mV before, 0.47 to 0.98 mV after | tt | schematic | `... cal --corner tt` |
-| Sideband rejection, 5 mismatch samples | at least 28 dB | 44.11 to 63.95 dB (tt), 41.29 to 50.65 dB (ss_cold), 44.54 to 58.11 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
-| Supply current, detector disabled | at most 26 mA | 21.94 mA | tt | schematic | `... current --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 45.45 to 51.09 dBc | tt | schematic | `... cal --corner tt` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.79 to 49.68 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 41.09 to 66.62 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
+| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | 45.45 dBc lowest at tt; unmet at ss_cold (42.79) and ff_hot (41.09) | all three | schematic | `... cal --corner CORNER` |
+| Carrier suppression before trim (codes 32, 32) | printed | 21.60 to 29.69 dBc | tt | schematic | `... cal --corner tt` |
+| Equivalent offset before and after trim | printed | 4.13 to 10.48 mV before, 0.35 to 0.67 mV after | tt | schematic | `... cal --corner tt` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 43.69 to 54.52 dB (tt), 41.71 to 51.91 dB (ss_cold), 42.40 to 51.82 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
+| Supply current, detector disabled | at most 26 mA | 21.99 mA | tt | schematic | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 28.64 dBc, unmet (final Q code 49 against the model's 45) | tt | schematic | `... function --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 35.76 dBc (Q code 2 LSB off) | ss_cold | schematic | `... function --corner ss_cold` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 33.44 dBc, unmet (Q code 2 LSB off) | ff_hot | schematic | `bash .ci/run` (signoff run, clean clone) |
-| Final code error against the model's code | at most 1 LSB | 4 LSB (tt), 2 LSB (ss_cold, ff_hot), unmet | all three | schematic | `... function --corner CORNER` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.99 dBc (final codes 24 and 45, the model's) | tt | schematic | `... function --corner tt` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 40.03 dBc (Q code 49 against the model's 50) | ss_cold | schematic | `... function --corner ss_cold` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 63.24 dBc (final codes 25 and 42, the model's) | ff_hot | schematic | `... function --corner ff_hot` |
+| Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | schematic | `... function --corner CORNER` |
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
-| Detector gain step (own row) | 12 to 16 dB | 14.18 dB | tt | schematic | `... detector --corner tt` |
-| Detector dead zone (own row) | at most 1 LSB squared | 0.62 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
-| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 10.85 and 52.37 LSB | tt | schematic | `... detector --corner tt` |
-| Detector tap load (own row) | at most 15 fF | 12.43 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
+| Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
+| Detector dead zone (own row) | at most 1 LSB squared | 0.68 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
+| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 11.45 and 56.06 LSB | tt | schematic | `... detector --corner tt` |
+| Detector tap load (own row) | at most 15 fF | 12.42 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
+| Detector common-mode rejection, held error at the end of a track (printed) | none | 8.7 dB; 0.13 mV from above, -0.47 mV from below | tt | schematic | `... detector --corner tt` |
+| Stability, largest tone after a kick | at most 1 mV | not built: no stability bench yet | | | |
 | Output return loss (stretch) | better than -10 dB | -7.9 dB, unmet | tt | schematic | `... s22 --corner tt` |
 | OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
@@ -66,7 +69,7 @@ The project needs `signoff`, the sign-off tool, on the PATH. Only a last line of
 `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 It also needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13 (the `iverilog` and `vvp` that
 match ngspice's libvvp), Yosys, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and
-pytest. `make setup` installs the Python packages; the rest come with the machine image, and
+pytest (matplotlib for the plots only). `make setup` installs the Python packages; the rest come with the machine image, and
 .ci/run stops with a message when one is missing.
 
 ## Use
@@ -80,7 +83,27 @@ Set-up and the unit tests:
     make test
 
 One bench at one corner while designing is `make bench BENCH=gain CORNER=ss_cold`, and the whole
-sign-off is `make signoff`. CI is `bash .ci/run`.
+sign-off is `make signoff`. CI is `bash .ci/run`. `make plots` remakes the datasheet's plots
+(it installs matplotlib) from the gain and function runs at tt that those targets leave, and
+`make comparator-faults` makes the function bench's recorded runs with a broken comparator.
+
+## Run times
+
+Wall time of one run of each bench on the 8-core machine, one ngspice thread a run, with up to
+eight other runs sharing it.
+
+| Bench | Corner | Wall time |
+|---|---|---|
+| function | tt, ss_cold, ff_hot | 71, 66 and 71 min (1.2 us of the whole circuit at reltol 1e-3) |
+| detector | tt | 21 min |
+| cal | tt, ss_cold | 13 min each (five mismatch samples in parallel) |
+| gain | tt | 13 min |
+| current | tt | 1.3 min |
+| fsm | none | under 1 min |
+| startup, s22 | tt | a few seconds |
+
+The function bench sets the length of CI, because its three corners run in parallel with
+everything else.
 
 ## Ports of tx_top
 

@@ -40,7 +40,13 @@ on the fold nodes otherwise leaks LO.
 
 The detector (enabled only during calibration) taps the stage 2 drains through 19 fF, amplifies
 the carrier in two tuned stages with a 14 dB gain step, squares it, and compares the present level
-with a held sample in a StrongARM latch that strobes twice with its inputs swapped. The FSM keeps a
+with a held sample in a StrongARM latch that strobes twice with its inputs swapped. Each RF stage's
+cascode gates sit on a line of their own, filtered from det_en by 2 kohm and 2 pF, and each tank's
+tuning capacitor is split with 500 ohm from its middle to vss, so the common mode of the two
+stages has no high-Q loop to oscillate in. The follower that charges the hold capacitor is loaded
+by a PMOS mirror of the bias block's current (93, 59 and 147 uA at tt, ss_cold and ff_hot), which
+settles the held node within 0.5 mV in the 35 ns track pulse. The square law adds both sides, so
+common mode is rejected only by the two RF stages (8.7 dB at tt). The FSM keeps a
 trial only when both strobes say lower, so the comparator's offset, a tie or a saturated pair of
 levels always undoes a trial. It searches I, Q, I, Q with halving steps of 16 down to 1, trying
 both directions at each step, in low gain on the first pass and high gain on the second.
@@ -55,27 +61,33 @@ by doc/plots.py from the runs named in their footnotes.
 
 ![Compression at tt](compression.png)
 
-![Last calibration steps at tt; this run keeps a wrong first trial and ends 4 LSB off](calibration.png)
+![Last calibration steps at tt: from Q code 47, the trial at 49 is undone, 45 is kept, 44 and 46 are undone, and the codes end at the model's 24 and 45](calibration.png)
 
 ## Recorded runs
 
 The function bench was run once at tt with the comparator broken in three ways, each a patch in
 tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
-1 LSB from the model's code.
+1 LSB from the model's code (Q code 45), where the normal run ends 0 LSB off at 47.99 dBc.
 
-The three runs were made once on the bench before its last fixes (the FSM resumed on time but
-was still clocked twice a period) and ended 2, 5 and 2 LSB off. The normal run ends 4 LSB off at
-tt as well (see the README's results), so these runs do not yet show that the bench catches a
-broken comparator; they stand on the pending list until the normal run meets its row.
+| Patch | Final Q code | code_error_lsb | cs_dbc | Verdict |
+|---|---|---|---|---|
+| comparator_stuck_low | 47 | 2 | 33.94 | caught |
+| comparator_stuck_high | 50 | 5 | 26.70 | caught |
+| comparator_swapped | 50 | 5 | 26.73 | caught |
 
-Wall times of the benches at tt on this 8-core machine, with other runs sharing it: gain 4 min
-23 s, cal 4 min 31 s (five mismatch samples in parallel), detector 4 min 30 s, current 27 s, fsm
-17 s, startup and s22 a few seconds each, function 32 min (three corners in parallel with the cal
-runs; 1.2 us of the whole circuit at reltol 1e-3). .ci/run prints the wall time of its sign-off
-runs at its end.
+These runs were made on the detector before its follower mirror got the switch that cuts the
+mirror's 47 uA while det_en is low. That switch is fully on whenever det_en is high, so it is
+not expected to change the enabled detector.
+
+Wall times of one run of each bench on this 8-core machine, with up to eight other ngspice runs
+sharing it: function 66 to 71 min at each corner (1.2 us of the whole circuit at reltol 1e-3),
+detector 21 min, cal 13 min a corner (five mismatch samples in parallel), gain 13 min, current
+1.3 min, fsm under a minute, startup and s22 a few seconds each. .ci/run prints the wall time of
+its sign-off runs at its end.
 
 ## Not done yet
 
 The open items and their reasons are in signoff/pending. In short: the mixer core is not drawn, the
 Verilog-A model and its rows do not exist, the FSM has not been through the OpenROAD flow, the
-output P1dB misses its row at ss_cold, and the crossings of the ranges have not been run.
+output P1dB misses its row at ss_cold, there is no stability bench yet, and the crossings of the
+ranges have not been run.

@@ -201,13 +201,52 @@ GHz tone fell to 0.3 mV, the residue of the start. The detector's square law add
 so it answers common mode as strongly as the carrier; it stays so for now, and a common-mode
 tone at the tap would blind it again.
 
-## First trial kept in the wrong direction at tt (open)
+## First trial kept in the wrong direction at tt
 
 With the preamplifier quiet, the run at tt still started at Q code 47 (the model's 45 plus 2),
 kept its first trial, 49, with both strobes saying lower, and ended 4 LSB off at 28.64 dBc; at
 ss_cold every trial was undone and the codes stayed 2 LSB off (35.76 dBc). The resume had
 enabled the detector only 20 ns before its first track, against sixteen cycles in the FSM's own
 wait, so the wrapper now waits the last three cycles with the detector enabled (the first hold
-comes 220 ns after the enable). The outcome at tt did not change. In the detector block bench
-the same step (a held 3.7 mV, then 8.9 mV) is read as not lower at both strobes, so the whole
-circuit differs from the block bench in a way not yet found; the rows stay open.
+comes 220 ns after the enable). The outcome at tt did not change. The cause was the detector
+oscillating in the whole circuit, in the next note.
+
+## Detector oscillating in common mode near 6 GHz
+
+In the whole circuit the detector's two tuned stages oscillated in common mode for as long as it
+was enabled, so `live` and the held sample both sat near vdd and the comparator decided on its
+offset. A 120 ns run of tx_top at tt (codes 24 and 45, detector enabled, reltol 1e-3, a 0.1 ns
+current kick into each tuned stage at 2 ns) gave, over its last 40 ns, a 5.85 GHz tone of 387 mV
+in common mode at the stage 1 drains and 1.30 V at the stage 2 drains, with `live` at 1.19 V
+against 73 mV at the operating point. The LO made no difference. Both stages' cascode gates hung
+on det_en, which in tx_top is the output of a minimum inverter, so the two sides' common mode
+closed a loop through the cascodes' Cgd. The tanks' tuning capacitors sat across each pair, so
+their common mode was tuned only by parasitics. The block bench fed the tap and the controls
+from ideal sources through 50 ohm and never saw it.
+
+Each stage's cascode gates now have a line of their own, 2 kohm from det_en and 2 pF to vss, and
+each tuning capacitor is split in two of twice the value with 500 ohm from the middle to vss, as
+in the preamplifier. The NMOS bias line is filtered with 1 pF. The same run then showed no tone at
+all after the kick with the LO off (under 1 uV at every drain), and `live` at 73.6 mV; with the LO
+on, `live` read 76 mV and the stage 2 drains carried the 34.7 mV carrier. The function bench then
+met its rows at every corner (README). The detector bench now drives the block through the
+preamplifier, the balun and tx_top's control inverters.
+
+With the LO on, the same run still shows a common-mode tone of about 1 mV near 7.9 GHz at the
+stage 2 drains of the preamplifier, which does not die away over 120 ns. It was there before the
+detector's fix as well (0.5 mV near 8.3 GHz) and is left for the stability bench. The square law
+still adds both sides, so the detector's common-mode rejection is only that of its two stages:
+the detector bench reads 8.7 dB at tt.
+
+## Follower too slow at ss_cold
+
+The follower's PMOS load had its gate on ib, the NMOS bias line, so its current was vdd less an
+NMOS Vgs less a PMOS threshold: 123 uA at tt, and very little at 1.08 V and -20 C. In a function
+run at ss_cold with the oscillation of the last note removed by an ideal capacitor (a diagnostic
+run, not a design), `follow` was still falling when the track ended and the held sample was taken
+about 50 mV high, so a trial 4 codes off was kept and the run ended 3 LSB off at 32.7 dBc. The
+load is now mirrored from a PMOS diode on a sinking output of the bias block (ibp_det, 50 uA, cut
+by an NMOS switch while det_en is low). Its operating point gives 93, 59 and 147 uA at tt, ss_cold
+and ff_hot, all in saturation. The function run at ss_cold ends 1 LSB from the model's code at
+40.0 dBc, and the detector bench reads the held node within 0.5 mV of the follower at the end of a
+track from either side at tt.
