@@ -42,10 +42,10 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Sideband rejection, 5 mismatch samples | at least 28 dB | 43.69 to 54.52 dB (tt), 41.71 to 51.91 dB (ss_cold), 42.40 to 51.82 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
 | Supply current, detector disabled | at most 26 mA | 21.99 mA | tt | schematic | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.99 dBc (final codes 24 and 45, the model's) | tt | schematic | `... function --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 40.03 dBc (Q code 49 against the model's 50) | ss_cold | schematic | `... function --corner ss_cold` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 63.24 dBc (final codes 25 and 42, the model's) | ff_hot | schematic | `... function --corner ff_hot` |
-| Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | schematic | `... function --corner CORNER` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.82 dBc (final codes 24 and 45, the model's) | tt | schematic | `bash .ci/run` (signoff run, clean clone) |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 40.05 dBc (Q code 49 against the model's 50) | ss_cold | schematic | `bash .ci/run` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 60.70 dBc (final codes 25 and 42, the model's) | ff_hot | schematic | `bash .ci/run` |
+| Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | schematic | `bash .ci/run` |
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
@@ -103,7 +103,8 @@ eight other runs sharing it.
 | startup, s22 | tt | a few seconds |
 
 The function bench sets the length of CI, because its three corners run in parallel with
-everything else.
+everything else. The whole `bash .ci/run` on a clean clone with an empty HOME spent 91 min 28 s in
+its sign-off run, well over the 45 minutes aimed at, and the function runs were the last to end.
 
 ## Ports of tx_top
 

@@ -67,7 +67,8 @@ by doc/plots.py from the runs named in their footnotes.
 
 The function bench was run once at tt with the comparator broken in three ways, each a patch in
 tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
-1 LSB from the model's code (Q code 45), where the normal run ends 0 LSB off at 47.99 dBc.
+1 LSB from the model's code (Q code 45), where the normal run ends 0 LSB off (47.99 dBc in the
+same tree, 47.82 dBc in CI after the switch below).
 
 | Patch | Final Q code | code_error_lsb | cs_dbc | Verdict |
 |---|---|---|---|---|
@@ -83,7 +84,7 @@ Wall times of one run of each bench on this 8-core machine, with up to eight oth
 sharing it: function 66 to 71 min at each corner (1.2 us of the whole circuit at reltol 1e-3),
 detector 21 min, cal 13 min a corner (five mismatch samples in parallel), gain 13 min, current
 1.3 min, fsm under a minute, startup and s22 a few seconds each. .ci/run prints the wall time of
-its sign-off runs at its end.
+its sign-off runs at its end: 91 min 28 s on a clean clone.
 
 ## Not done yet
 
