@@ -3,7 +3,7 @@ CONFIG := signoff/upmix.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots
+.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots crossings
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -35,7 +35,21 @@ clean:
 comparator-faults: setup
 	python3 benches/comparator_faults.py
 
+# the shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_bcs,ff_passive_wcs
+crossings: setup
+	signoff sim crossings/upmix.toml gain current startup stability detector -j $(JOBS) --corner $(CROSSINGS)
+
 # datasheet plots from the gain and function runs at tt that `make bench` and `make function` leave
 plots: setup
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 doc/plots.py build/signoff/upmix.sim.gain/spec/gain/tt build/signoff/upmix.sim.function/spec/function/tt
+
+.PHONY: layout layout-png
+# mixer core from the kit's PCells into build/gds/mixer_core.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer_core.py
+
+# doc/mixer_core.png from the GDS that `make layout` writes
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer_core_png.py

@@ -19,12 +19,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.cal import LEAKAGE_CODES, bench_parameters, measure_leakage, search  # noqa: E402
 from benches.txrun import ROOT, Corner, RunError, run_deck, transmitter  # noqa: E402
 from upmix.transmit import measure_transmit  # noqa: E402
-from upmix.waveform import read_wrdata  # noqa: E402
+from upmix.waveform import read_wrdata, rising_edges  # noqa: E402
 
 OFFSET_I = 9e-3
 OFFSET_Q = -14e-3
 # The whole-circuit run takes reltol 1e-3, which halves its time. Against reltol 1e-4 over its
-# first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated.
+# first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated. The
+# output carrier is less exact: a cal transmit run read 43.6 dBc at 1e-3 against 47.4 at 1e-4,
+# so cs_dbc near 45 dBc is good to about 4 dB here, and the codes are the bench's main result.
 COSIM_OPTIONS = "reltol=1e-3"
 RESET_RELEASE = 20e-9
 # the wrapper loads the start codes at the falling clock edge of 30 ns, and they hold through
@@ -38,6 +40,9 @@ CODE_NODES = [f"code_i{bit}" for bit in range(5, -1, -1)] + [f"code_q{bit}" for 
 # a digital net named like an analog node held every code line at half of vdd
 DIGITAL_CODES = [f"{axis}{bit}_d" for axis in ("ci", "cq") for bit in range(5, -1, -1)]
 CONTROL_NODES = ["det_en", "det_gain", "det_track", "det_swap", "cmp_clk", "cal_done"]
+DETECTOR_NODES = ["xdut.xdet.live", "xdut.xdet.held"]
+# the FSM reads cmp_lower at the rising clock edge 20 ns after each strobe
+READ_DELAY = 19e-9
 
 COSIM = f"""
 * 25 MHz clock, and a reset pulse from 5 ns to the release, from 50 ohm with 0.5 ns edges. The
@@ -83,6 +88,21 @@ def code_at(wave, prefix, vdd, time=None):
     return value
 
 
+def print_strobes(wave, vdd):
+    """The detector's levels at each comparator strobe, as a table for the datasheet."""
+    strobes = rising_edges(wave.time, wave["v(cmp_clk)"], vdd / 2)
+    if strobes.size == 0:
+        raise RunError("no comparator strobe in the run")
+    print("strobe table: time_ns code_i code_q swap live_mv held_mv lower")
+    for when in strobes:
+        index = int(np.searchsorted(wave.time, when))
+        read = int(np.searchsorted(wave.time, when + READ_DELAY))
+        print(f"strobe {when * 1e9:8.1f} {code_at(wave, 'code_i', vdd, when):3d} {code_at(wave, 'code_q', vdd, when):3d}"
+              f" {int(wave['v(det_swap)'][index] > vdd / 2)}"
+              f" {1e3 * wave['v(xdut.xdet.live)'][index]:8.2f} {1e3 * wave['v(xdut.xdet.held)'][index]:8.2f}"
+              f" {int(wave['v(cmp_lower)'][min(read, wave.time.size - 1)] > vdd / 2)}")
+
+
 def main():
     corner = Corner.from_environment()
     parameters = bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q)
@@ -102,7 +122,8 @@ def main():
         raise RunError(f"iverilog failed: {build.stdout}{build.stderr}")
 
     body = transmitter(dict(parameters, abb=0.063, tbb=TONE_START), dut_codes=False) + COSIM
-    saved = " ".join(f"v({node})" for node in CODE_NODES + ["cal_done", "cmp_lower", "det_track", "det_swap", "cmp_clk"])
+    saved = " ".join(f"v({node})" for node in CODE_NODES + ["cal_done", "cmp_lower", "det_track", "det_swap", "cmp_clk"]
+                     + DETECTOR_NODES)
     run_deck(corner, "function", body, f"""
 save v(rf_out) {saved}
 tran 10p {WINDOW[1] * 1e9:.0f}n 0 10p
@@ -121,6 +142,7 @@ wrdata function_wave v(rf_out) {saved}
     if done_at.size == 0 or done_at[0] > TONE_START:
         raise RunError("cal_done did not rise before the baseband tone started")
     spectrum = measure_transmit(wave.time, wave["v(rf_out)"], *WINDOW)
+    print_strobes(wave, corner.vdd)
 
     print(f"final_code_i = {final_i}")
     print(f"final_code_q = {final_q}")

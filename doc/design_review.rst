@@ -147,7 +147,8 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - serious
      - The stability bench also runs with the LO off and counts every tone above 100 MHz.
      - stability bench
-     - open: no stability bench yet
+     - met: spur_mv 2.2, 2.1 and 4.6 uV at tt, ss_cold and ff_hot (schematic), against 1381 mV
+       on the detector before its fix
    * - 14
      - One trim code gives about 2 mV at the tap at tt and 1.1 to 2.8 mV over the corners, so a
        detector sized in tap millivolts at tt cannot hold its window at both extreme corners.
@@ -191,3 +192,28 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - Bias the follower from a PMOS mirror of the bias block's current.
      - detector bench prints the held sample's error at the end of a track; function at ss_cold
      - fixed: 59 uA at ss_cold; function at ss_cold ends 1 LSB from the model's code
+   * - 20
+     - The FSM drops det_swap at the decision edge while strobe B is still high (swap 120 to
+       160 ns, strobe 140 to 180 ns of a trial slot), so the comparator's input and output pairs
+       are exchanged under a latched decision that the FSM reads on the same edge.
+     - minor
+     - The swap stays high for one more cycle and falls at 200 ns, while the strobe is low. The
+       model detector of the fsm bench counts a swap change under a high strobe as a timing error.
+     - fsm bench (the earlier FSM fails all 4538 cases on that check)
+     - fixed
+   * - 21
+     - Gear integration, the method every bench uses, damps a lossless 5 GHz tank by 62 % in
+       20 ns, so a whole-circuit run under gear can show a marginal oscillation as a decaying ring.
+     - serious
+     - The stability bench integrates with trap at reltol 1e-3.
+     - stability bench
+     - met at every corner with no timestep failure
+   * - 22
+     - Each side of a Gm pair needs its own NWell (bulk on source), and the schematic's five
+       fingers cannot be split between two diagonal wells.
+     - minor
+     - Each input device is drawn as ten 2.5 um fingers over four wells (p n over n p) around the
+       halves of its degeneration device, each quad as ABCDDCBA with dummies at both ends, and the
+       Q quad's output tracks crossed over to balance the wiring.
+     - drc, lvs and the planted lvs fault of the mixer core; its gm_cell row
+     - met: gm 0.519, 0.527 and 0.547 mS at tt, ss_cold and ff_hot (extracted)

@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -21,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.gain_post import SWEEP_SCALES, SWEEP_TONE  # noqa: E402
 from upmix.linearity import output_p1db  # noqa: E402
 from upmix.transmit import RATED_AVAILABLE_DBM, measure_transmit  # noqa: E402
-from upmix.waveform import read_wrdata  # noqa: E402
+from upmix.waveform import read_wrdata, rising_edges  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
@@ -71,6 +72,30 @@ def calibration(run):
     figure.savefig(HERE / "calibration.png", dpi=110)
 
 
+def detector_levels(run):
+    wave = read_wrdata(run / "function_wave")
+    vdd = wave["v(code_q5)"].max()
+    live = 1e3 * wave["v(xdut.xdet.live)"]
+    held = 1e3 * wave["v(xdut.xdet.held)"]
+    strobes = rising_edges(wave.time, wave["v(cmp_clk)"], vdd / 2)
+    index = np.searchsorted(wave.time, strobes)
+    swapped = wave["v(det_swap)"][index] > vdd / 2
+    figure, axis = plt.subplots(figsize=(5, 3.0))
+    axis.plot(wave.time * 1e6, live, lw=0.6, label="live")
+    axis.plot(wave.time * 1e6, held, lw=0.6, label="held")
+    axis.plot(strobes[~swapped] * 1e6, live[index][~swapped], "v", ms=4, label="strobe A")
+    axis.plot(strobes[swapped] * 1e6, live[index][swapped], "^", ms=4, label="strobe B (swapped)")
+    axis.set_xlim(0, wave.time[wave["v(cal_done)"] > vdd / 2][0] * 1e6 + 0.05)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("detector level (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    footnote(figure, f"schematic, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(HERE / "detector_levels.png", dpi=110)
+
+
 if __name__ == "__main__":
     compression(Path(sys.argv[1]))
     calibration(Path(sys.argv[2]))
+    detector_levels(Path(sys.argv[2]))

@@ -32,7 +32,8 @@ module cal_fsm (
   localparam logic [2:0] DONE   = 3'd5;
 
   // Slot timing, in ns after the slot's first rising clock edge:
-  //   trial  0 code, 60 strobe A, 80 read A, 100 strobe low, 120 swap, 140 strobe B, 160 read B
+  //   trial  0 code, 60 strobe A, 80 read A, 100 strobe low, 120 swap, 140 strobe B, 160 read B,
+  //          180 strobe low, 200 swap low
   //   kept   160 to 200 track, next code at 240
   //   track  40 to 120 track, next code at 160
   // The strobe comes from one negedge register, so it is high and low for a whole cycle each.
@@ -147,7 +148,8 @@ module cal_fsm (
 
       TRIAL: begin
         if (count == 4'd1) lower_a_next = cmp_lower;
-        det_swap_next = (count == 4'd2);
+        // the swap changes only while the strobe is low, so it falls a cycle after read B
+        det_swap_next = (count == 4'd2) || (count == 4'd3);
         if (count == 4'd3) begin
           if (lower_a && cmp_lower) begin
             base_next      = axis ? code_q : code_i;

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("detector_bench", ROOT / "benches" / "detector.py")
+SPEC = importlib.util.spec_from_file_location("detector_bench", ROOT / "benches" / "detector_post.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from upmix.spectrum import measure_tone
-from upmix.waveform import MeasurementError, read_wrdata, resample_uniform
+from upmix.waveform import MeasurementError, read_wrdata, resample_uniform, rising_edges
 
 CASES = Path(__file__).parent / "cases"
 
@@ -101,3 +101,17 @@ def test_resample_keeps_last_of_repeated_time():
 def test_resample_window_outside_data_raises(start, stop):
     with pytest.raises(MeasurementError):
         resample_uniform([0.0, 4.0], [0.0, 1.0], start, stop, 8)
+
+
+def test_rising_edges_only_and_interpolated():
+    # 0 to 1 V pulses rising at 10 and 50 ns with 2 ns edges, falling at 30 and 70 ns
+    time = np.array([0, 10, 12, 30, 32, 50, 52, 70, 72, 80]) * 1e-9
+    level = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0], dtype=float)
+    edges = rising_edges(time, level, 0.25)
+    assert edges == pytest.approx([10.5e-9, 50.5e-9], abs=1e-15)
+
+
+def test_rising_edges_none_and_mismatched_input():
+    assert rising_edges(np.arange(4.0), np.ones(4), 0.5).size == 0
+    with pytest.raises(MeasurementError, match="shape"):
+        rising_edges(np.arange(4.0), np.ones(3), 0.5)

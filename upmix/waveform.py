@@ -110,6 +110,20 @@ def resample_uniform(time, values, start: float, stop: float, points: int) -> tu
     return grid, np.interp(grid, time, values)
 
 
+def rising_edges(time, values, threshold: float) -> np.ndarray:
+    """Times at which values cross threshold going up, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasurementError(f"time and values differ in shape ({time.shape} and {values.shape})")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasurementError("non-finite sample")
+    below = values < threshold
+    crossing = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (threshold - values[crossing]) / (values[crossing + 1] - values[crossing])
+    return time[crossing] + fraction * (time[crossing + 1] - time[crossing])
+
+
 def _is_number(text: str) -> bool:
     try:
         float(text)

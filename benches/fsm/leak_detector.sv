@@ -108,7 +108,10 @@ module leak_detector (
     pair_lower = 1'b0;
   end
 
-  always @(det_swap) swap_change = $realtime;
+  always @(det_swap) begin
+    if (cmp_clk === 1'b1) timing_error("swap changed while the strobe was high");
+    swap_change = $realtime;
+  end
 
   // comparator
   // The output reads inverted until the decision time has passed, so an early read gives a

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs cal_resume in ngspice d_cosim around the fake detector of cal_resume_demo.sp."""
+"""Runs cal_resume in ngspice d_cosim around the fake detector of resume_bench.sp."""
 
 import os
 import re
@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches" / "fsm" / "cal_resume_demo.sp"
+DECK = ROOT / "benches" / "fsm" / "resume_bench.sp"
 SOURCES = [ROOT / "benches" / "fsm" / "cal_resume.sv", ROOT / "rtl" / "cal_fsm.sv"]
 
 # the deck's null is at (27.2, 32.9), and Q starts 2 LSB above it
@@ -33,16 +33,16 @@ def main() -> int:
         return 1
 
     sim = subprocess.run(["ngspice", "-b", DECK.name], cwd=work, capture_output=True, text=True)
-    (work / "cal_resume_demo.log").write_text(sim.stdout + sim.stderr)
+    (work / "resume_bench.log").write_text(sim.stdout + sim.stderr)
     figures = {name: int(value) for name, value in FIGURE.findall(sim.stdout)}
     if sim.returncode != 0 or set(figures) != set(EXPECTED):
-        print(f"resume_demo: ngspice failed or printed no codes, see {work / 'cal_resume_demo.log'}", file=sys.stderr)
+        print(f"resume_bench: ngspice failed or printed no codes, see {work / 'resume_bench.log'}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value}")
     if figures != EXPECTED:
-        print(f"resume_demo: expected {EXPECTED}", file=sys.stderr)
+        print(f"resume_bench: expected {EXPECTED}", file=sys.stderr)
         return 1
     return 0
 

@@ -226,14 +226,14 @@ def main():
     elif "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
     else:
-        print("usage: detector.py NGSPICE_LOG", file=sys.stderr)
+        print("usage: detector_post.py NGSPICE_LOG", file=sys.stderr)
         return 2
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         numbers = read_numbers(path)
         out = figures(numbers, supply)
     except (OSError, BenchError) as error:
-        print(f"detector.py: {error}", file=sys.stderr)
+        print(f"detector_post.py: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():
         print(f"{name} = {value:.6g}")

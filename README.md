@@ -68,7 +68,8 @@ its reason, in signoff/pending, which CI prints.
 The project needs `signoff`, the sign-off tool, on the PATH. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 It also needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13 (the `iverilog` and `vvp` that
-match ngspice's libvvp), Yosys, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and
+match ngspice's libvvp), Yosys, KLayout 0.30 (the mixer core's layout and DRC), Magic and Netgen
+(signoff's LVS and extraction), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and
 pytest (matplotlib for the plots only). `make setup` installs the Python packages; the rest come with the machine image, and
 .ci/run stops with a message when one is missing.
 

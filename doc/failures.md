@@ -73,6 +73,12 @@ the tap 10 % off with gear and reltol 1e-3, 4 % with gear and 1e-4, and 1 % with
 The error is mostly a rotation, which moves no null. The benches keep gear with reltol 1e-4,
 which SG13G2 needs to avoid timestep failures.
 
+The function bench runs at reltol 1e-3 to halve its time. The output carrier after trim does not
+survive that well. The cal bench's transmit deck of tt sample 1, run again at 1e-3, read 43.59 dBc
+against 47.40 dBc at 1e-4 (same codes 27 and 38, same transistors), so the function bench's cs_dbc
+near 45 dBc is good to about 4 dB and its codes are the result to trust. The cal bench stays at
+1e-4, although 1e-3 would have saved about 70 CPU minutes of each CI run.
+
 ## FSM slot is longer than planned when a trial is kept
 
 The strobe comes from one negedge register and is high and low for a whole cycle each. With the
@@ -232,11 +238,26 @@ on, `live` read 76 mV and the stage 2 drains carried the 34.7 mV carrier. The fu
 met its rows at every corner (README). The detector bench now drives the block through the
 preamplifier, the balun and tx_top's control inverters.
 
-With the LO on, the same run still shows a common-mode tone of about 1 mV near 7.9 GHz at the
-stage 2 drains of the preamplifier, which does not die away over 120 ns. It was there before the
-detector's fix as well (0.5 mV near 8.3 GHz) and is left for the stability bench. The square law
-still adds both sides, so the detector's common-mode rejection is only that of its two stages:
-the detector bench reads 8.7 dB at tt.
+The stability bench, run on the detector, tx_top and bias netlists from before the fix, reads
+spur_mv = 1381 mV at tt (schematic): a 6.04 GHz common-mode tone at the detector's stage 2 drains,
+the same with the LO on and off, with `live` at 1.19 V against 73 mV. On the present netlists it
+reads 2.2 uV at tt, 2.1 uV at ss_cold and 4.6 uV at ff_hot. The diagnostic run above had also
+shown a common-mode tone of about 1 mV near 7.9 GHz at the preamplifier's stage 2 drains with the
+LO on. It did not appear in the stability bench with the reset codes, nor in a 120 ns run with
+codes 24 and 45 under trap and under gear. The largest common-mode tone there is the 4th LO
+harmonic (21.0 GHz, 1.24 mV), which the guard band leaves out, so the earlier reading is taken to
+be an artefact of that run's own analysis. The square law still adds both sides, so the
+detector's common-mode rejection is only that of its two stages: the detector bench reads 8.7 dB
+at tt.
+
+## Gear damping hides a marginal oscillation
+
+Every bench integrates with gear, which SG13G2 needs to avoid timestep failures. Gear adds damping
+of its own: a lossless 5 GHz tank lost 62 % of its swing in 20 ns at a 10 ps step and reltol 1e-4,
+so under gear a stage with a small margin reads as a decaying ring. The stability bench therefore
+runs trapezoidal at reltol 1e-3 with a 5 ps step, which ran at every corner without a timestep
+failure. High harmonics read low under gear as well (the 21 GHz LO harmonic read 35 % lower than
+under trap).
 
 ## Follower too slow at ss_cold
 
@@ -250,3 +271,11 @@ by an NMOS switch while det_en is low). Its operating point gives 93, 59 and 147
 and ff_hot, all in saturation. The function run at ss_cold ends 1 LSB from the model's code at
 40.0 dBc, and the detector bench reads the held node within 0.5 mV of the follower at the end of a
 track from either side at tt.
+
+## Mixer core wiring unbalanced in its first drawing
+
+Every track stack of the first drawing put the p net nearest the devices, so the n-side strips
+crossed more tracks. Magic gave out_p 24.1 fF against out_n 30.6 fF, and fi_p 35.8 fF against
+fi_n 40.1 fF, which is a carrier and image source of its own. The Q quad's output tracks now cross
+over between the two cells and the lower Gm row swaps its p and n tracks, which gives 27.56 and
+27.51 fF at the outputs and 38.42 and 37.51 fF at the fold nodes (extracted layout).

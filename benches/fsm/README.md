@@ -50,4 +50,4 @@ Afsm_out [ci5 ci4 ci3 ci2 ci1 ci0 cq5 cq4 cq3 cq2 cq1 cq0 en_d gain_d track_d sw
 
 The analog outputs then reach the tx_top inputs through the bench's 50 ohm, like its other sources.
 
-cal_resume_demo.sp runs the wrapper against a fake detector made of behavioural sources, a switch, an XOR and a flip-flop, and `python3 benches/fsm/resume_demo.py` compiles the image, writes the start file and checks that the codes end at 27 and 33.
+resume_bench.sp runs the wrapper against a fake detector made of behavioural sources, a switch, an XOR and a flip-flop, and `python3 benches/fsm/resume_bench.py` compiles the image, writes the start file and checks that the codes end at 27 and 33.
