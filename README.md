@@ -53,14 +53,18 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 11.45 and 56.06 LSB | tt | schematic | `... detector --corner tt` |
 | Detector tap load (own row) | at most 15 fF | 12.42 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
 | Detector common-mode rejection, held error at the end of a track (printed) | none | 8.7 dB; 0.13 mV from above, -0.47 mV from below | tt | schematic | `... detector --corner tt` |
-| Stability, largest tone after a kick | at most 1 mV | not built: no stability bench yet | | | |
+| Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 2.2 uV (tt), 2.1 uV (ss_cold), 4.6 uV (ff_hot); 1381 mV on the detector before its fix | all three | schematic | `... stability --corner CORNER` |
+| Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.519 (tt), 0.527 (ss_cold), 0.572 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
+| Mixer core DRC, LVS, extraction, planted LVS fault | clean, match, caught | SIGNOFF PASS, 1419 um2 | none | extracted | `make layout && signoff run signoff/mixer_core.toml` |
 | Output return loss (stretch) | better than -10 dB | -7.9 dB, unmet | tt | schematic | `... s22 --corner tt` |
 | OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
 Source says where a figure comes from: schematic (transistor netlists with estimated wire loads),
-extracted (a drawn and extracted layout) or model (the Verilog-A model). No block is drawn yet, so
-no figure is extracted, and no Verilog-A model exists yet. The rows still open are listed, each with
+extracted (a drawn and extracted layout) or model (the Verilog-A model). The mixer core is drawn
+(layout/mixer_core.py, picture in doc/mixer_core.png) and its own rows run on its extraction, but
+the whole-circuit benches still simulate its schematic: the gain bench probes devices inside the
+core, which extraction renumbers. No Verilog-A model exists yet. The rows still open are listed, each with
 its reason, in signoff/pending, which CI prints.
 
 ## Tools
@@ -97,6 +101,8 @@ eight other runs sharing it.
 |---|---|---|
 | function | tt, ss_cold, ff_hot | 71, 66 and 71 min (1.2 us of the whole circuit at reltol 1e-3) |
 | detector | tt | 21 min |
+| stability | tt, ss_cold, ff_hot | 5.6, 6.0 and 5.8 min (four 60 ns runs of the whole circuit) |
+| mixer_core.toml (layout, DRC, LVS, pex, gm, LVS fault) | all three | under 2 min in all |
 | cal | tt, ss_cold | 13 min each (five mismatch samples in parallel) |
 | gain | tt | 13 min |
 | current | tt | 1.3 min |
@@ -106,6 +112,11 @@ eight other runs sharing it.
 The function bench sets the length of CI, because its three corners run in parallel with
 everything else. The whole `bash .ci/run` on a clean clone with an empty HOME spent 91 min 28 s in
 its sign-off run, well over the 45 minutes aimed at, and the function runs were the last to end.
+That run came before the stability bench and the mixer core's configuration, which add about 20
+CPU minutes. The function bench's time step is about half as long while the detector is enabled
+(2.7 to 3.9 ps against 6 ps after cal_done), so most of its 62 CPU minutes go to the search.
+Running the cal bench's transmit decks at reltol 1e-3 would save about 70 CPU minutes, but moved a
+trimmed carrier from 47.4 to 43.6 dBc (Design failures, "Numerical carrier error"), so it stays at 1e-4.
 
 ## Ports of tx_top
 

@@ -63,6 +63,38 @@ by doc/plots.py from the runs named in their footnotes.
 
 ![Last calibration steps at tt: from Q code 47, the trial at 49 is undone, 45 is kept, 44 and 46 are undone, and the codes end at the model's 24 and 45](calibration.png)
 
+![Detector levels through the last calibration steps at tt: the square-law output (live) and the held sample, which sits at the follower's output about 0.43 V above live; each strobe is marked on live](detector_levels.png)
+
+The function bench prints the same levels at each strobe as a table in its log.
+
+## Stability
+
+The stability bench kicks every tuned stage of the whole circuit with 300 uA for 0.1 ns and looks
+at the last 45 ns of a 60 ns run for tones at the preamplifier's and the detector's stage 2
+drains, common mode and differential. It runs with the LO on and off and with the detector
+enabled and disabled, and integrates with trap, because gear damps a marginal oscillation (Design
+failures, "Gear damping hides a marginal oscillation"). The largest tone is 2.2 uV at tt, 2.1 uV at
+ss_cold and 4.6 uV at ff_hot (schematic, `signoff sim signoff/upmix.toml stability --corner
+CORNER`). On the detector before its fix the same bench reads 1381 mV, a 6.04 GHz common-mode
+tone at the detector's stage 2 drains.
+
+## Mixer core layout
+
+The mixer core is drawn by layout/mixer_core.py from the kit's PCells. Each switching quad is
+placed ABCDDCBA in units of 4 um with two fingers, with shorted dummies and substrate ties at both
+ends. Each Gm pair sits in four NWells (p n over n p), each well holding input fingers on either
+side of one half of its degeneration device, because every input device has its bulk on its own
+source. The Q quad's output tracks cross over between the two cells to balance the wiring. The
+core measures 1419 um2 and passes the kit's DRC, signoff's LVS and extraction (246.6 fF of wiring),
+and a patch that draws one quad unit on the wrong side is caught by LVS
+(`make layout && signoff run signoff/mixer_core.toml`). Its own row, the I Gm cell's
+transconductance inside its iq_mixer, reads 0.519, 0.527 and 0.572 mS at tt, ss_cold and ff_hot on
+the extraction. In a diagnostic gain run with the extracted core at tt (without the bench's Vdsat
+probes inside the core), the gain was 6.19 dB and OP1dB +1.46 dBm, against 6.86 dB and +1.95 dBm
+on the schematic.
+
+![Mixer core as drawn](mixer_core.png)
+
 ## Recorded runs
 
 The function bench was run once at tt with the comparator broken in three ways, each a patch in
@@ -88,7 +120,8 @@ its sign-off runs at its end: 91 min 28 s on a clean clone.
 
 ## Not done yet
 
-The open items and their reasons are in signoff/pending. In short: the mixer core is not drawn, the
-Verilog-A model and its rows do not exist, the FSM has not been through the OpenROAD flow, the
-output P1dB misses its row at ss_cold, there is no stability bench yet, and the crossings of the
-ranges have not been run.
+The open items and their reasons are in signoff/pending. In short: the whole-circuit benches do
+not yet simulate the extracted core, the Verilog-A model and its rows do not exist, the FSM has
+not been through the OpenROAD flow, the output P1dB misses its row at ss_cold, the Gm stage's
+tails lack headroom, the detector's window is not yet counted in trim codes at every corner, and
+the crossings of the ranges have been run only for the current bench at ss_hot (18.52 mA).

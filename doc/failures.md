@@ -279,3 +279,19 @@ crossed more tracks. Magic gave out_p 24.1 fF against out_n 30.6 fF, and fi_p 35
 fi_n 40.1 fF, which is a carrier and image source of its own. The Q quad's output tracks now cross
 over between the two cells and the lower Gm row swaps its p and n tracks, which gives 27.56 and
 27.51 fF at the outputs and 38.42 and 37.51 fF at the fold nodes (extracted layout).
+
+## Extracted core voids the gain bench
+
+With the mixer core's layout key in the whole-circuit configuration, the gain run stopped with "no
+such device n.xdut.xmix.xcore.xgi.xm1p": the bench reads the Vdsat of M1 and of a switch from
+devices inside the core, and the extraction renumbers them. The key stays out of
+signoff/upmix.toml until those figures come from replica devices outside the core that copy the
+core's port voltages. Without the probes, a diagnostic run with the extracted core at tt gave
+6.19 dB of gain and +1.46 dBm OP1dB, against 6.86 dB and +1.95 dBm on the schematic.
+
+## Mixer core Gm bench with a copied LO bias
+
+The first Gm bench of the core alone copied iq_mixer's tails, sinks and LO divider, so any change
+there left the bench measuring another circuit. It now instantiates iq_mixer itself and holds the
+LO by a DC current through each I gate's bias resistor, since the coupling capacitors keep a DC
+level at the LO pins from reaching the gates.
