@@ -295,3 +295,12 @@ The first Gm bench of the core alone copied iq_mixer's tails, sinks and LO divid
 there left the bench measuring another circuit. It now instantiates iq_mixer itself and holds the
 LO by a DC current through each I gate's bias resistor, since the coupling capacitors keep a DC
 level at the LO pins from reaching the gates.
+
+## Swap dropped under a high strobe
+
+The FSM lowered det_swap at the edge that reads strobe B, 160 ns into a trial slot, while the
+strobe stayed high until 180 ns. The detector exchanges both the comparator's input pair and its
+output pair with the swap, so the latched decision was exchanged on the very edge that read it.
+The swap now stays high for one more cycle and falls at 200 ns, while the strobe is low, and the
+fsm bench's model detector counts a swap change under a high strobe as a timing error (the earlier
+FSM fails all 4538 cases on it).
