@@ -121,6 +121,11 @@ def main():
     print(f"offset_before_mv = {before.equivalent_offset_mv:.4f}")
     print(f"offset_after_mv = {after.equivalent_offset_mv:.4f}")
 
+    # conversion gain of this sample from the same two transmit runs
+    print(f"gain_before_db = {before.conversion_gain_db():.3f}")
+    print(f"gain_after_db = {after.conversion_gain_db():.3f}")
+    print(f"gain_min_db = {min(before.conversion_gain_db(), after.conversion_gain_db()):.3f}")
+
 
 if __name__ == "__main__":
     main()

@@ -14,6 +14,18 @@ xdut bbi_p bbi_n bbq_p bbq_n loi_p loi_n loq_p loq_n rf_out
 xlow cmp_lower low_n vdd 0 buf_inv
 rload rf_out 0 50
 
+* Replicas of M1 (I Gm cell, p side) and switch S1 (I quad) outside the core, for their Vdsat:
+* each terminal is copied from the core's port node, so they carry the core devices' bias
+* without loading it, and the probe survives the core's extraction, which renumbers its devices
+em1_d rm1_d 0 xdut.fi_p 0 1
+em1_g rm1_g 0 bbi_p 0 1
+em1_s rm1_s 0 xdut.xmix.si_p 0 1
+xrep_m1 rm1_d rm1_g rm1_s rm1_s sg13_lv_pmos w=25u l=0.3u ng=10
+esw_d rsw_d 0 xdut.mix_p 0 1
+esw_g rsw_g 0 xdut.xmix.gi_p 0 1
+esw_s rsw_s 0 xdut.fi_p 0 1
+xrep_sw rsw_d rsw_g rsw_s 0 sg13_lv_nmos w=8u l=0.13u ng=4
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -23,12 +35,19 @@ save v(rf_out) v(xdut.drv_p) v(xdut.drv_n) v(xdut.xmix.si_p) v(xdut.fi_p) v(xdut
 op
 let stage2_ma = 1e3*@n.xdut.xpre.xm2_p.nsg13_lv_nmos[ids]
 echo "stage2_ma = $&stage2_ma"
-let m1_vdsat = @n.xdut.xmix.xcore.xgi.xm1p.nsg13_lv_pmos[vdss]
+let m1_vdsat = @n.xrep_m1.nsg13_lv_pmos[vdss]
 let m3_vdsat = @n.xdut.xmix.xti_p.nsg13_lv_pmos[vdss]
-let sw_vdsat = @n.xdut.xmix.xcore.xqi.xs1.nsg13_lv_nmos[vdss]
+let sw_vdsat = @n.xrep_sw.nsg13_lv_nmos[vdss]
+let sink_vdsat = @n.xdut.xmix.xsi_p.nsg13_lv_nmos[vdss]
+* the replicas' currents against the core's, whose tails feed it: a check that the copy took
+let m1_id_ma = 1e3*@n.xrep_m1.nsg13_lv_pmos[ids]
+let tail_id_ma = 1e3*@n.xdut.xmix.xti_p.nsg13_lv_pmos[ids]
+echo "replica_m1_ma = $&m1_id_ma"
+echo "tail_ma = $&tail_id_ma"
 echo "m1_vdsat_v = $&m1_vdsat"
 echo "m3_vdsat_v = $&m3_vdsat"
 echo "switch_vdsat_v = $&sw_vdsat"
+echo "sink_vdsat_v = $&sink_vdsat"
 
 * rated input, one baseband period after 15 ns of settling
 tran 10p 115n 0 10p

@@ -10,10 +10,40 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from upmix.linearity import NoCompression, output_p1db  # noqa: E402
 from upmix.transmit import RATED_AVAILABLE_DBM, BOTH_CHANNELS_DB, measure_transmit  # noqa: E402
 from upmix.benchlog import printed_value, read_log  # noqa: E402
-from upmix.waveform import read_wrdata  # noqa: E402
+from upmix.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 SWEEP_SCALES = ["0.5", "1", "2", "3", "4", "5"]
 SWEEP_TONE = 50e6
+HEADROOM_OUTPUT_DBM = -4.0
+
+
+def headroom_at_output(scales, outputs_dbm, margins, level_dbm=HEADROOM_OUTPUT_DBM):
+    """Each margin at the input that gives level_dbm out, and that input as a scale of the rated one.
+
+    The crossing is found in dB between the two sweep points that bracket the level, and the
+    margins, which move about linearly with the drive amplitude, are interpolated there.
+    """
+    scales = [float(scale) for scale in scales]
+    outputs_dbm = [float(level) for level in outputs_dbm]
+    if len(scales) != len(outputs_dbm) or any(len(values) != len(scales) for values in margins.values()):
+        raise MeasurementError("headroom sweep columns differ in length")
+    if any(b <= a for a, b in zip(scales, scales[1:])):
+        raise MeasurementError("headroom sweep scales do not rise")
+    if not all(math.isfinite(value) for value in outputs_dbm + [v for values in margins.values() for v in values]):
+        raise MeasurementError("non-finite value in the headroom sweep")
+    if outputs_dbm[0] >= level_dbm:
+        raise MeasurementError(f"the smallest input already gives {outputs_dbm[0]:.2f} dBm, at or above {level_dbm} dBm")
+    above = [index for index, level in enumerate(outputs_dbm) if level >= level_dbm]
+    if not above:
+        raise MeasurementError(f"the sweep never reaches {level_dbm} dBm (largest {max(outputs_dbm):.2f} dBm)")
+    upper = above[0]
+    lower = upper - 1
+
+    low_db, high_db = 20 * math.log10(scales[lower]), 20 * math.log10(scales[upper])
+    fraction = (level_dbm - outputs_dbm[lower]) / (outputs_dbm[upper] - outputs_dbm[lower])
+    scale = 10 ** ((low_db + fraction * (high_db - low_db)) / 20)
+    weight = (scale - scales[lower]) / (scales[upper] - scales[lower])
+    return scale, {name: values[lower] + weight * (values[upper] - values[lower]) for name, values in margins.items()}
 
 
 
@@ -49,20 +79,22 @@ def main():
         print(f"op1db_dbm = {max(outputs):.3f}")
         print("op1db_beyond_sweep = 1")
 
-    # headroom at the first sweep point that reaches -4 dBm out, else at the largest input
-    reaching = [k for k, level in enumerate(outputs) if level >= -4.0]
-    chosen = reaching[0] if reaching else len(outputs) - 1
-    wave = sweeps[chosen]
-    window = wave.time >= 10e-9
-    m1 = (wave["v(xdut.xmix.si_p)"] - wave["v(xdut.fi_p)"])[window].min() - abs(printed_value(log_text, "m1_vdsat_v"))
-    m3 = (wave["v(vdd)"] - wave["v(xdut.xmix.si_p)"])[window].min() - abs(printed_value(log_text, "m3_vdsat_v"))
-    switch = (wave["v(xdut.mix_p)"] - wave["v(xdut.fi_p)"])[window].min() - printed_value(log_text, "switch_vdsat_v")
-    print(f"headroom_scale = {float(SWEEP_SCALES[chosen]):.2f}")
-    print(f"headroom_output_dbm = {outputs[chosen]:.3f}")
-    print(f"m1_margin_v = {m1:.3f}")
-    print(f"m3_margin_v = {m3:.3f}")
-    print(f"switch_margin_v = {switch:.3f}")
-    print(f"drain_peak_v = {wave['v(xdut.drv_p)'][window].max():.3f}")
+    # headroom at the input that gives -4 dBm out, each margin from the worst instant of its point
+    vdsat = {name: abs(printed_value(log_text, f"{name}_vdsat_v")) for name in ("m1", "m3", "switch", "sink")}
+    margins = {"m1": [], "m3": [], "switch": [], "sink": []}
+    for wave in sweeps:
+        window = wave.time >= 10e-9
+        source, fold, vdd = wave["v(xdut.xmix.si_p)"][window], wave["v(xdut.fi_p)"][window], wave["v(vdd)"][window]
+        margins["m1"].append((source - fold).min() - vdsat["m1"])
+        margins["m3"].append((vdd - source).min() - vdsat["m3"])
+        margins["switch"].append((wave["v(xdut.mix_p)"][window] - fold).min() - vdsat["switch"])
+        margins["sink"].append(fold.min() - vdsat["sink"])
+    scale, at_level = headroom_at_output(SWEEP_SCALES, outputs, margins)
+    print(f"headroom_scale = {scale:.3f}")
+    for name, value in at_level.items():
+        print(f"{name}_margin_v = {value:.3f}")
+    peak = max(wave["v(xdut.drv_p)"][wave.time >= 10e-9].max() for wave in sweeps)
+    print(f"drain_peak_v = {peak:.3f}")
 
 
 if __name__ == "__main__":

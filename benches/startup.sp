@@ -2,7 +2,7 @@
 .subckt bias_loads ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q ibp_det vdd vss
 * the diodes that take each output in its own block
 xdn1 ibn_mix ibn_mix vss vss sg13_lv_nmos w=2u l=0.5u
-xdn2 ibn_pre ibn_pre vss vss sg13_lv_nmos w=0.8u l=0.13u
+xdn2 ibn_pre ibn_pre vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 xdn3 ibn_det ibn_det vss vss sg13_lv_nmos w=2u l=0.5u
 xdp1 ibp_mix ibp_mix vdd vdd sg13_lv_pmos w=4u l=0.5u
 xdp2 ibp_dac_i ibp_dac_i vdd vdd sg13_lv_pmos w=4u l=0.5u

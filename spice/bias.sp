@@ -27,10 +27,23 @@ xms vp st vn vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * sourcing outputs, 50 uA each
 xop1 b1 vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xoc1 ibn_mix vpc b1 vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xop2 b2 vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xoc2 ibn_pre vpc b2 vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xop3 b3 vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xoc3 ibn_det vpc b3 vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* threshold-referenced current for the preamplifier. xvt runs the core's current near weak
+* inversion, so its Vgs is mostly threshold, and the follower xvf holds that Vgs across xrv.
+* This current stays within 4 % over the corners, where the core's own falls to 0.65 of
+* typical at ss_cold. The loop comes up with the core and needs no start-up of its own
+xvs vd vp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xvt vd vr vss vss sg13_lv_nmos w=40u l=1u ng=10 ; wide for a low Vov, 0.29 V at tt
+xvf vq vd vr vss sg13_lv_nmos w=16u l=1u ng=4 ; wide, so vd stays clear of vdd at ss_cold
+xrv vr vss vss rppd w=2u l=38u ; 5 kohm, 58 uA
+xcvd vd vss cap_cmim w=10u l=10u
+xvq vq vq vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; wide for Vsg, which leaves xvf its Vds
+xcvq vq vdd cap_cmim w=20u l=20u
+
+* preamplifier reference, 0.95 mA: 130 fingers against the diode's 8
+xop2 ibn_pre vq vdd vdd sg13_lv_pmos w=520u l=1u ng=130
 
 * sinking outputs, 50 uA each
 xon1 ibp_mix vn vss vss sg13_lv_nmos w=4u l=1u ng=1

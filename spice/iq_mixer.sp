@@ -4,14 +4,16 @@
 
 * bias references, 50 uA each from the bias block
 xdn ibn ibn vss vss sg13_lv_nmos w=3.5u l=2u ng=1
-xdp ibp ibp vdd vdd sg13_lv_pmos w=25u l=1u ng=5
+xdp ibp ibp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; the tails' length and finger
 
-* PMOS tails, 0.53 mA each (10.6x), Vdsat near 0.16 V. Their mismatch over the 0.59 mS of
-* the Gm stage sets the offset, so they are large: 264 um2 for about 3 mV (1 sigma)
-xti_p si_p ibp vdd vdd sg13_lv_pmos w=264u l=1u ng=53
-xti_n si_n ibp vdd vdd sg13_lv_pmos w=264u l=1u ng=53
-xtq_p sq_p ibp vdd vdd sg13_lv_pmos w=264u l=1u ng=53
-xtq_n sq_n ibp vdd vdd sg13_lv_pmos w=264u l=1u ng=53
+* PMOS tails, 0.53 mA each (10.6x). Their mismatch over the 0.59 mS of the Gm stage sets the
+* offset, so they are large: 264 um2 for about 3 mV (1 sigma). Drawn 528/0.5 rather than 264/1,
+* the same area, for a Vdsat of 0.15 V against 0.21 V: the source follows the input up at the
+* -4 dBm drive, and the tail keeps what is left above it
+xti_p si_p ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xti_n si_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xtq_p sq_p ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xtq_n sq_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
 
 * NMOS fold sinks, 0.85 mA each (17x), leaving 0.32 mA a side in the quads; 120 um2 for
 * about 3 mV of offset (1 sigma)
@@ -43,5 +45,5 @@ xrgq_n vlo gq_n vss rppd w=0.5u l=5.6u
 xli vdd mix_p inductor l=2.5n
 xln vdd mix_n inductor l=2.5n
 xcm mix_p mix_n cap_cmim w=9.2u l=9.2u
-xrm mix_p mix_n vss rppd w=2u l=6u
+xrm mix_p mix_n vss rppd w=2u l=7.5u ; 25 % above the first cut, for P1dB margin at ss_cold
 .ends iq_mixer

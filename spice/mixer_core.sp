@@ -1,8 +1,9 @@
 * Mixer core: I and Q Gilbert cells with triode-degenerated PMOS Gm pairs
 .subckt gm_cell in_p in_n src_p src_n fold_p fold_n
-* input pair, 25/0.3 at 0.53 mA a side; bulk on its own source kills body effect
-xm1p fold_p in_p src_p src_p sg13_lv_pmos w=25u l=0.3u ng=5
-xm1n fold_n in_n src_n src_n sg13_lv_pmos w=25u l=0.3u ng=5
+* input pair, 25/0.3 at 0.53 mA a side; bulk on its own source kills body effect. Ten 2.5 um
+* fingers, as drawn in two interdigitated halves
+xm1p fold_p in_p src_p src_p sg13_lv_pmos w=25u l=0.3u ng=10
+xm1n fold_n in_n src_n src_n sg13_lv_pmos w=25u l=0.3u ng=10
 * triode degeneration, beta1/beta2 = 5.4 (a = 1 + beta1/(4 beta2) = 2.36), the flattest gm:
 * within 0.1 dB up to 0.5 V peak differential at tt
 xm2p src_p in_p mid src_p sg13_lv_pmos w=4.6u l=0.3u ng=1

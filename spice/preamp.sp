@@ -1,8 +1,9 @@
 * Two-stage class A differential preamplifier with inductor loads
 .subckt preamp mix_p mix_n drv_p drv_n ibn vdd vss
 
-* gate bias: 50 uA diode at the stages' current density
-xdb ibn ibn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+* gate bias: 0.95 mA into a reference of the stages' length and finger, 1:2.7 to stage 1 and
+* 1:8.3 to stage 2, all at one current density; placed between the two stages
+xdb ibn ibn vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 xcdb ibn vss cap_cmim w=15u l=15u
 
 * stage 1, 2 mA a side
@@ -26,7 +27,7 @@ xc1n d1_n cm1 cap_cmim w=13.7u l=13.7u
 xrcm1 cm1 vss vss rppd w=5u l=2u ; 118 ohm, near the split capacitors' reactance at 8.3 GHz
 xr1 d1_p d1_n vss rppd w=2u l=12u
 
-* stage 2, 6.7 mA a side at tt, so that ss_cold keeps over 4 mA
+* stage 2, about 7 mA a side at every corner
 xcb_p d1_p g2_p cap_cmim w=20u l=20u
 xcb_n d1_n g2_n cap_cmim w=20u l=20u
 xrb_p ibn g2_p vss rppd w=0.5u l=20u
