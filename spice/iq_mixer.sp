@@ -41,9 +41,10 @@ xrgi_n vlo gi_n vss rppd w=0.5u l=5.6u
 xrgq_p vlo gq_p vss rppd w=0.5u l=5.6u
 xrgq_n vlo gq_n vss rppd w=0.5u l=5.6u
 
-* shared LC load tuned to 5.25 GHz with the preamp input, rppd sets the gain
+* shared LC load tuned to 5.25 GHz with the preamp input and the drawn core's wiring (about
+* 20 fF differential in its C extraction), rppd sets the gain
 xli vdd mix_p inductor l=2.5n
 xln vdd mix_n inductor l=2.5n
-xcm mix_p mix_n cap_cmim w=9.2u l=9.2u
+xcm mix_p mix_n cap_cmim w=8.45u l=8.45u ; peak at 5.25 GHz with the extracted core, tt
 xrm mix_p mix_n vss rppd w=2u l=7.5u ; 25 % above the first cut, for P1dB margin at ss_cold
 .ends iq_mixer
