@@ -4,15 +4,15 @@ import pya
 
 # schematic sizes (spice/mixer_core.sp), um
 QUAD_W, QUAD_L, QUAD_NG = 8.0, 0.13, 4      # switch_quad xs1..xs4
-GM_W, GM_L, GM_NG = 25.0, 0.3, 5            # gm_cell xm1p, xm1n
-DEGEN_W, DEGEN_L, DEGEN_NG = 4.6, 0.3, 1    # gm_cell xm2p, xm2n
+GM_W, GM_L, GM_NG = 25.0, 0.3, 10           # gm_cell xm1p, xm1n
+DEGEN_W, DEGEN_L, DEGEN_NG = 5.3, 0.3, 1    # gm_cell xm2p, xm2n
 
 # drawn units
 QUAD_UNIT_NG = QUAD_NG // 2                 # each switch in two units, ABCDDCBA
-# Each input device is drawn as twice its fingers at half the width, GM_NG in each of two wells,
-# because an odd finger count does not split between two diagonal wells. Width and length are kept.
-GM_FINGER = GM_W / (2 * GM_NG)
-GM_SPLIT = (GM_NG // 2, GM_NG - GM_NG // 2)  # fingers either side of the degeneration half
+# Each input device is drawn as its ten fingers, half in each of two diagonal wells.
+GM_FINGER = GM_W / GM_NG
+GM_WELL_NG = GM_NG // 2
+GM_SPLIT = (GM_WELL_NG // 2, GM_WELL_NG - GM_WELL_NG // 2)  # fingers either side of the degeneration half
 DEGEN_HALF = DEGEN_W / 2                    # one half in each well
 
 OUT = os.path.join("build", "gds", "mixer_core.gds")

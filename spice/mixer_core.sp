@@ -4,10 +4,11 @@
 * fingers, as drawn in two interdigitated halves
 xm1p fold_p in_p src_p src_p sg13_lv_pmos w=25u l=0.3u ng=10
 xm1n fold_n in_n src_n src_n sg13_lv_pmos w=25u l=0.3u ng=10
-* triode degeneration, beta1/beta2 = 5.4 (a = 1 + beta1/(4 beta2) = 2.36), the flattest gm:
-* within 0.1 dB up to 0.5 V peak differential at tt
-xm2p src_p in_p mid src_p sg13_lv_pmos w=4.6u l=0.3u ng=1
-xm2n mid in_n src_n src_n sg13_lv_pmos w=4.6u l=0.3u ng=1
+* triode degeneration, beta1/beta2 = 4.7 (a = 1 + beta1/(4 beta2) = 2.18). 5.4 gave the flattest
+* gm at tt, but with saturated tails the drawn cell fell to 0.45 mS at ss_cold, where the
+* device's Vov is least; 5.3 um wide holds 0.47 to 0.6 mS over the corners
+xm2p src_p in_p mid src_p sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2n mid in_n src_n src_n sg13_lv_pmos w=5.3u l=0.3u ng=1
 .ends gm_cell
 
 .subckt switch_quad fold_p fold_n lo_p lo_n out_p out_n vss

@@ -9,17 +9,19 @@ xrd2 rep_h rep_l vss rppd w=0.5u l=39.6u
 xrd3 rep_l vss vss rppd w=0.5u l=11.1u
 
 * replica Gm cell at a fifth of the main cell, every device with the main cell's length and
-* finger width so that it follows the main cell over corners: tails 50/1 from a 25/1 diode
-* (main 264/1 from 25/1), M1 one 5 um finger of the main 5 x 5 um
-xdp ibp ibp vdd vdd sg13_lv_pmos w=25u l=1u ng=5
-xt_h s_h ibp vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xt_l s_l ibp vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xm1_h d_h rep_h s_h s_h sg13_lv_pmos w=5u l=0.3u ng=1
-xm1_l ref rep_l s_l s_l sg13_lv_pmos w=5u l=0.3u ng=1
-* triode degeneration: the main 4.6/0.3 scaled by length, not width; 0.92 um wide the device
-* drifted from the main one by 10 % between ss_cold and ff_hot
-xm2_h s_h rep_h mid s_h sg13_lv_pmos w=4.6u l=1.5u ng=1
-xm2_l mid rep_l s_l s_l sg13_lv_pmos w=4.6u l=1.5u ng=1
+* finger width so that it follows the main cell over corners: tails 100/0.5 from a 50/0.5 diode,
+* at the main tails' current density (main 528/0.5 from 50/0.5), M1 two 2.5 um fingers of the
+* main ten
+xdp ibp ibp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
+xt_h s_h ibp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
+xt_l s_l ibp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
+xm1_h d_h rep_h s_h s_h sg13_lv_pmos w=5u l=0.3u ng=2
+xm1_l ref rep_l s_l s_l sg13_lv_pmos w=5u l=0.3u ng=2
+* triode degeneration: the main 5.3/0.3 scaled by length, not width; scaled by width (0.92 um
+* against the main's earlier 4.6) the device drifted from the main one by 10 % between ss_cold
+* and ff_hot
+xm2_h s_h rep_h mid s_h sg13_lv_pmos w=5.3u l=1.5u ng=1
+xm2_l mid rep_l s_l s_l sg13_lv_pmos w=5.3u l=1.5u ng=1
 
 * the difference of the two replica currents is the full-scale reference. The subtracting
 * mirror and the reference diode run at one current density (128/2 at about 76 uA against
