@@ -31,8 +31,10 @@ Status says what has been run on this design so far.
      - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
-     - open: at the -4 dBm input the tails are 0.10 V (tt) and 0.13 V (ss_cold) short of
-       saturation, and the output P1dB misses at ss_cold (-4.05 dBm after the preamplifier's common-mode fix)
+     - P1dB met: +2.52, +0.04 and above +2.92 dBm at tt, ss_cold and ff_hot on the extracted
+       core, with the tails redrawn 528/0.5 um. Headroom open: at the -4 dBm input the tails are
+       0.062 V short of saturation at ss_cold and M1 0.082 V short at ff_hot (see
+       signoff/pending)
    * - 3
      - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
        falls below the limit.
@@ -40,8 +42,9 @@ Status says what has been run on this design so far.
      - Budget every current at its lowest corner; stage 2 at least 4 mA a side at ss_cold from a
        bias that spreads at most 25 %.
      - gain bench prints the stage 2 current; op1db_dbm at ss_cold
-     - open: stage 2 runs 6.7 mA a side at tt and 4.4 mA at ss_cold from a plain constant-gm
-       bias, a 35 % spread (see signoff/pending)
+     - met: stage 2 is biased from a threshold-referenced current (bias block) and runs 7.07,
+       6.54 and 7.50 mA a side at tt, ss_cold and ff_hot, -7.5 % and +6.2 % from tt (gain
+       bench, extracted core)
    * - 4
      - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
        off at ff_hot misses 35 dBc and the range shrinks at ss_cold.
@@ -139,8 +142,8 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - stability bench; function bench at every corner; detector bench prints its common-mode
        rejection
      - fixed in the circuit (Design failures, "Detector oscillating in common mode near 6 GHz");
-       function met at every corner; the square law still adds both sides (8.7 dB common-mode
-       rejection at tt); stability bench not built
+       function met at every corner; stability met at every corner; the square law still adds
+       both sides (8.7 dB common-mode rejection at tt)
    * - 13
      - A stability figure that leaves out 100 MHz around each LO harmonic cannot see an
        oscillation near 5.25 GHz.
@@ -216,4 +219,5 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        halves of its degeneration device, each quad as ABCDDCBA with dummies at both ends, and the
        Q quad's output tracks crossed over to balance the wiring.
      - drc, lvs and the planted lvs fault of the mixer core; its gm_cell row
-     - met: gm 0.519, 0.527 and 0.547 mS at tt, ss_cold and ff_hot (extracted)
+     - met: gm 0.542, 0.485 and 0.582 mS at tt, ss_cold and ff_hot (extracted, degeneration
+       5.3 um wide; Design failures, "Gm cell short of its transconductance at ss_cold")

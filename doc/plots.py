@@ -48,7 +48,7 @@ def compression(run):
     axis.set_ylabel("output power into 50 ohm (dBm)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    footnote(figure, f"schematic, signoff sim signoff/upmix.toml gain --corner {run.name}, 50 MHz tone; doc/plots.py")
+    footnote(figure, f"extracted mixer core, signoff sim signoff/upmix.toml gain --corner {run.name}, 50 MHz tone; doc/plots.py")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(HERE / "compression.png", dpi=110)
 
@@ -67,7 +67,7 @@ def calibration(run):
         bottom.text(-0.02, 1.1 * offset + 0.4, name, fontsize=6, ha="right", va="center")
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
-    footnote(figure, f"schematic, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
+    footnote(figure, f"extracted mixer core, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
     figure.tight_layout(rect=(0.08, 0.04, 1, 1))
     figure.savefig(HERE / "calibration.png", dpi=110)
 
@@ -90,7 +90,7 @@ def detector_levels(run):
     axis.set_ylabel("detector level (mV)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    footnote(figure, f"schematic, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
+    footnote(figure, f"extracted mixer core, signoff sim signoff/upmix.toml function --corner {run.name}; doc/plots.py")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(HERE / "detector_levels.png", dpi=110)
 

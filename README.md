@@ -19,53 +19,52 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
           └────▲─────┘ └───▲──────┘          └────────────┬───────────────▲────────────┘
                │ code_i    │ code_q                    cmp_lower      det_en, det_gain,
                └───────────┴──────────── cal_fsm (SystemVerilog) ◄──────┘ det_track, det_swap, cmp_clk
- bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up; feeds every block as currents
+ bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up, and a threshold-referenced
+ current for the preamplifier; feeds every block as currents
 ```
 
 ## Results
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 6.86 dB (both channels 3.85 dB) | tt | schematic | `signoff sim signoff/upmix.toml gain --corner tt` |
-| Conversion gain | at least 3 dB | 3.68 dB | ss_cold | schematic | `... gain --corner ss_cold` |
-| Conversion gain | at least 3 dB | 8.10 dB | ff_hot | schematic | `... gain --corner ff_hot` |
-| Output P1dB | at least -4 dBm | +1.95 dBm | tt | schematic | `... gain --corner tt` |
-| Output P1dB | at least -4 dBm | -4.05 dBm, unmet | ss_cold | schematic | `... gain --corner ss_cold` |
-| Output P1dB | at least -4 dBm | above +4.0 dBm (less than 1 dB compressed at the largest input) | ff_hot | schematic | `... gain --corner ff_hot` |
-| Upper sideband over image | at least 28 dB | 61.3 dB | tt | schematic | `... gain --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 45.45 to 51.09 dBc | tt | schematic | `... cal --corner tt` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.79 to 49.68 dBc | ss_cold | schematic | `... cal --corner ss_cold` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 41.09 to 66.62 dBc | ff_hot | schematic | `... cal --corner ff_hot` |
-| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | 45.45 dBc lowest at tt; unmet at ss_cold (42.79) and ff_hot (41.09) | all three | schematic | `... cal --corner CORNER` |
-| Carrier suppression before trim (codes 32, 32) | printed | 21.60 to 29.69 dBc | tt | schematic | `... cal --corner tt` |
-| Equivalent offset before and after trim | printed | 4.13 to 10.48 mV before, 0.35 to 0.67 mV after | tt | schematic | `... cal --corner tt` |
-| Sideband rejection, 5 mismatch samples | at least 28 dB | 43.69 to 54.52 dB (tt), 41.71 to 51.91 dB (ss_cold), 42.40 to 51.82 dB (ff_hot) | all three | schematic | `... cal --corner CORNER` |
-| Supply current, detector disabled | at most 26 mA | 21.99 mA | tt | schematic | `... current --corner tt` |
+| Conversion gain | at least 3 dB | 8.77 dB (both channels 5.76 dB) | tt | extracted core | `signoff sim signoff/upmix.toml gain --corner tt` |
+| Conversion gain | at least 3 dB | 6.42 dB | ss_cold | extracted core | `... gain --corner ss_cold` |
+| Conversion gain | at least 3 dB | 7.00 dB | ff_hot | extracted core | `... gain --corner ff_hot` |
+| Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 5.55 to 7.29 dB | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Output P1dB | at least -4 dBm | +2.52 dBm | tt | extracted core | `... gain --corner tt` |
+| Output P1dB | at least -4 dBm | +0.04 dBm | ss_cold | extracted core | `... gain --corner ss_cold` |
+| Output P1dB | at least -4 dBm | above +2.92 dBm (less than 1 dB compressed at the largest input) | ff_hot | extracted core | `... gain --corner ff_hot` |
+| Vds - Vdsat at the input that gives -4 dBm (M1, tail M3, switch) | printed | +0.076, 0.000, +0.517 V (tt); +0.193, -0.062, +0.536 V (ss_cold); -0.082, +0.013, +0.482 V (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
+| Upper sideband over image | at least 28 dB | 80.9 dB (tt), 61.4 dB (ss_cold), 64.7 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.99 to 48.91 dBc | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | 42.99 dBc lowest, unmet at ss_cold (2 samples under) | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Carrier suppression before trim (codes 32, 32) | printed | 17.09 to 29.67 dBc | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Equivalent offset before and after trim | printed | 4.14 to 17.62 mV before, 0.45 to 0.89 mV after | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 47.76 to 65.84 dB | ss_cold | extracted core | `... cal --corner ss_cold` |
+CAL_TT_FF
+| Supply current, detector disabled | at most 26 mA | 23.87 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.82 dBc (final codes 24 and 45, the model's) | tt | schematic | `bash .ci/run` (signoff run, clean clone) |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 40.05 dBc (Q code 49 against the model's 50) | ss_cold | schematic | `bash .ci/run` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 60.70 dBc (final codes 25 and 42, the model's) | ff_hot | schematic | `bash .ci/run` |
-| Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | schematic | `bash .ci/run` |
+FUNCTION_ROWS
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
 | Detector dead zone (own row) | at most 1 LSB squared | 0.68 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
-| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 11.45 and 56.06 LSB | tt | schematic | `... detector --corner tt` |
+| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 11.45 and 56.08 LSB | tt | schematic | `... detector --corner tt` |
 | Detector tap load (own row) | at most 15 fF | 12.42 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
-| Detector common-mode rejection, held error at the end of a track (printed) | none | 8.7 dB; 0.13 mV from above, -0.47 mV from below | tt | schematic | `... detector --corner tt` |
-| Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 2.2 uV (tt), 2.1 uV (ss_cold), 4.6 uV (ff_hot); 1381 mV on the detector before its fix | all three | schematic | `... stability --corner CORNER` |
-| Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.519 (tt), 0.527 (ss_cold), 0.572 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
+| Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 17.9 uV (tt), 14.3 uV (ss_cold), 13.0 uV (ff_hot); 1381 mV on the detector before its fix | all three | extracted core | `... stability --corner CORNER` |
+| Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.542 (tt), 0.485 (ss_cold), 0.582 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
 | Mixer core DRC, LVS, extraction, planted LVS fault | clean, match, caught | SIGNOFF PASS, 1419 um2 | none | extracted | `make layout && signoff run signoff/mixer_core.toml` |
-| Output return loss (stretch) | better than -10 dB | -7.9 dB, unmet | tt | schematic | `... s22 --corner tt` |
+| Output return loss (stretch) | better than -10 dB | -7.99 dB, unmet | tt | extracted core | `... s22 --corner tt` |
 | OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
-Source says where a figure comes from: schematic (transistor netlists with estimated wire loads),
-extracted (a drawn and extracted layout) or model (the Verilog-A model). The mixer core is drawn
-(layout/mixer_core.py, picture in doc/mixer_core.png) and its own rows run on its extraction, but
-the whole-circuit benches still simulate its schematic: the gain bench probes devices inside the
-core, which extraction renumbers. No Verilog-A model exists yet. The rows still open are listed, each with
-its reason, in signoff/pending, which CI prints.
+Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
+on the top-level nets), extracted (a drawn and extracted layout), extracted core (the whole circuit
+with the mixer core's C extraction and every other block's schematic) or model (the Verilog-A
+model). The mixer core is drawn (layout/mixer_core.py, picture in doc/mixer_core.png); signoff
+extracts it, and every whole-circuit bench simulates that extraction. The detector and start-up
+benches hold no mixer core. No Verilog-A model exists yet. The rows still open are listed, each
+with its reason, in signoff/pending, which CI prints.
 
 ## Tools
 

@@ -105,7 +105,7 @@ the fold nodes through 2.9 kohm with 0.49 pF to ground at its side. After the ch
 is 1.83 mV per code at the tap within 6 % over codes 31 to 48, and the carrier at code 32 fell
 from about 5 mV equivalent to 0.07 mV at the tap.
 
-## Output P1dB at ss_cold, three attempts
+## Output P1dB at ss_cold, four attempts
 
 The row asks at least -4 dBm at every corner. Attempt 1 (M1 40/0.3, beta1/beta2 = 12, tails
 44/0.5): -7.3 dBm at tt, with the Gm stage compressed first. Attempt 2 (beta1/beta2 = 5.4, tails
@@ -114,8 +114,13 @@ four times the rated input and the PMOS tails are 0.13 V short of saturation. At
 from 5.9 to 6.7 mA a side at tt, 4.4 mA at ss_cold): -4.17 dBm at ss_cold, still set by the Gm
 stage. The folded Gm stage needs about 0.2 + 0.77 + 0.25 + 0.16 V at 1.08 V (input common mode,
 M1 Vsg at the Vov that gives the flat gm, the source's swing at the -4 dBm input and the tail's
-Vdsat). A lower-Vov pair with a longer degeneration chain, or a lower input common mode, is the
-next step; the row stays open until then.
+Vdsat). Attempt 4 met the row: the tails redrawn from 264/1 to 528/0.5 um, the same area, for a
+Vdsat of 0.15 V at tt against 0.21 V; stage 2 biased from a threshold-referenced current instead
+of the constant-gm core, so it runs 6.5 to 7.5 mA a side over the corners; and the mixer load
+resistor 25 % longer. On the extracted core the output P1dB is +2.52, +0.04 and above +2.92 dBm
+at tt, ss_cold and ff_hot (`signoff sim signoff/upmix.toml gain --corner CORNER`). At the -4 dBm
+input the tails are still 0.062 V short of saturation at ss_cold and M1 0.082 V short at ff_hot,
+so the stage's headroom stays open in signoff/pending.
 
 ## Trim LSB spreads with corner
 
@@ -283,11 +288,39 @@ over between the two cells and the lower Gm row swaps its p and n tracks, which 
 ## Extracted core voids the gain bench
 
 With the mixer core's layout key in the whole-circuit configuration, the gain run stopped with "no
-such device n.xdut.xmix.xcore.xgi.xm1p": the bench reads the Vdsat of M1 and of a switch from
-devices inside the core, and the extraction renumbers them. The key stays out of
-signoff/upmix.toml until those figures come from replica devices outside the core that copy the
-core's port voltages. Without the probes, a diagnostic run with the extracted core at tt gave
-6.19 dB of gain and +1.46 dBm OP1dB, against 6.86 dB and +1.95 dBm on the schematic.
+such device n.xdut.xmix.xcore.xgi.xm1p": the bench read the Vdsat of M1 and of a switch from
+devices inside the core, and the extraction renumbers them. Without the probes, a diagnostic run
+with the extracted core at tt gave 6.19 dB of gain and +1.46 dBm OP1dB, against 6.86 dB and +1.95
+dBm on the schematic. The bench now reads both from replica devices outside the core whose
+terminals copy the core's port voltages. The first replica of M1 had the schematic's five 5 um
+fingers while the layout draws ten 2.5 um fingers, and its current read 3 % under the tail that
+feeds the real device (extracted core, ff_hot). The schematic and the replica now have the ten
+fingers, and the gain bench prints the replica's current beside the tail's: they agree to the
+last printed digit at tt, ss_cold and ff_hot (`signoff sim signoff/upmix.toml gain --corner
+CORNER`, extracted core).
+
+## Extracted wiring detuned the mixer load
+
+With the layout key in, the gain fell from 6.86 to 6.19 dB at tt and to 2.38 dB at ss_cold,
+under its row. The extraction adds about 20 fF differential on the core's outputs, which the
+schematic did not carry, so the shared LC load tuned low. A diagnostic AC run (a differential
+1 mA AC current into the mixer load inside the gain deck at tt, not a bench) put the load's peak
+at 5.21 GHz with the schematic core and 4.99 GHz with the extracted one. The load capacitor went
+from 9.2 to 8.45 um a side, which puts the extracted peak at 5.25 GHz (8.3 and 8.6 um gave 5.31
+and 5.195 GHz). The gain is now 8.77, 6.42 and 7.00 dB at tt, ss_cold and ff_hot on the
+extracted core (`signoff sim signoff/upmix.toml gain --corner CORNER`).
+
+## Gm cell short of its transconductance at ss_cold
+
+With the tails redrawn from 264/1 to 528/0.5 um for headroom (see "Output P1dB at ss_cold, four attempts"), the
+mixer core's own row read 0.454 mS at ss_cold, under its 0.47. The tails carry nearly the same
+current (0.306 against 0.302 mA), but the old ones sat in triode at ss_cold (Vsd 0.148 V against
+a Vdsat of 0.163 V) and their 0.38 mS of output conductance at the sources took part of the
+degeneration's place; the new ones are saturated (0.23 mS), and the triode degeneration, whose
+Vov is least at ss_cold, sets the transconductance alone. The degeneration device went from 4.6
+to 5.3 um (beta1/beta2 from 5.4 to 4.7), and the replica Gm cell of the trim DAC with it. The
+drawn cell reads 0.542, 0.485 and 0.582 mS at tt, ss_cold and ff_hot (`make layout && signoff
+run signoff/mixer_core.toml`, extracted), inside 0.47 to 0.6.
 
 ## Mixer core Gm bench with a copied LO bias
 
