@@ -44,7 +44,10 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 CAL_TT_FF
 | Supply current, detector disabled | at most 26 mA | 23.87 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-FUNCTION_ROWS
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.34 dBc (final codes 21 and 49, the model's) | tt | extracted core | `... function --corner tt` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 42.95 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.36 dBc (final codes 23 and 45, the model's) | ff_hot | extracted core | `... function --corner ff_hot` |
+| Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | extracted core | `... function --corner CORNER` |
 | FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
@@ -93,29 +96,25 @@ sign-off is `make signoff`. CI is `bash .ci/run`. `make plots` remakes the datas
 
 ## Run times
 
-Wall time of one run of each bench on the 8-core machine, one ngspice thread a run, with up to
-eight other runs sharing it.
+Wall time of one run of each bench on the 8-core machine, one ngspice thread a run, so each is
+also the run's CPU minutes; up to eight runs shared the machine. Measured on the present design
+with `signoff sim signoff/upmix.toml BENCH --corner CORNER` (extracted core).
 
-| Bench | Corner | Wall time |
+| Bench | Corner | Wall time (CPU minutes) |
 |---|---|---|
-| function | tt, ss_cold, ff_hot | 71, 66 and 71 min (1.2 us of the whole circuit at reltol 1e-3) |
-| detector | tt | 21 min |
-| stability | tt, ss_cold, ff_hot | 5.6, 6.0 and 5.8 min (four 60 ns runs of the whole circuit) |
-| mixer_core.toml (layout, DRC, LVS, pex, gm, LVS fault) | all three | under 2 min in all |
-| cal | tt, ss_cold | 13 min each (five mismatch samples in parallel) |
-| gain | tt | 13 min |
-| current | tt | 1.3 min |
+| function | tt, ss_cold, ff_hot | 45.5, 46.4 and 44.8 min (1.2 us of the whole circuit at reltol 1e-3) |
+| cal | tt, ss_cold | 19.4 and 19.0 min for five mismatch samples, three at a time: about 9.5 CPU minutes a sample, 48 a corner |
+| gain | tt, ss_cold, ff_hot | 10.4, 12.8 and 11.0 min |
+| detector | tt | 12.0 min |
+| stability | ss_cold, ff_hot | 4.9 and 4.9 min (four 60 ns runs of the whole circuit) |
+| current, startup, s22 | tt | 1.1 min for the three |
+| mixer_core.toml (DRC, LVS, pex, gm, LVS fault) | all three | 15 s in all |
 | fsm | none | under 1 min |
-| startup, s22 | tt | a few seconds |
 
-The function bench sets the length of CI, because its three corners run in parallel with
-everything else. The whole `bash .ci/run` on a clean clone with an empty HOME spent 91 min 28 s in
-its sign-off run, well over the 45 minutes aimed at, and the function runs were the last to end.
-That run came before the stability bench and the mixer core's configuration, which add about 20
-CPU minutes. The function bench's time step is about half as long while the detector is enabled
-(2.7 to 3.9 ps against 6 ps after cal_done), so most of its 62 CPU minutes go to the search.
-Running the cal bench's transmit decks at reltol 1e-3 would save about 70 CPU minutes, but moved a
-trimmed carrier from 47.4 to 43.6 dBc (Design failures, "Numerical carrier error"), so it stays at 1e-4.
+The sign-off runs of CI add up to about 345 CPU minutes (three function corners 137, fifteen cal
+samples about 143, three gain corners 34, the rest about 30), against the 360 that 8 cores give in
+45 minutes; the longest single run, the function bench at ss_cold, takes 46 minutes by itself.
+CI_WALL
 
 ## Ports of tx_top
 

@@ -71,9 +71,9 @@ by doc/plots.py from the runs named in their footnotes.
 
 ![Compression at tt](compression.png)
 
-![Last calibration steps at tt: from Q code 47, the trial at 49 is undone, 45 is kept, 44 and 46 are undone, and the codes end at the model's 24 and 45](calibration.png)
+![Last calibration steps at tt: from Q code 51, the trial at 53 is undone, 49 is kept, 48 and 50 are undone, and the codes end at the model's 21 and 49](calibration.png)
 
-![Detector levels through the last calibration steps at tt: the square-law output (live) and the held sample, which sits at the follower's output about 0.43 V above live; each strobe is marked on live](detector_levels.png)
+![Detector levels through the last calibration steps at tt: the square-law output (live) and the held sample, which sits at the follower's output 0.42 to 0.57 V above live; each strobe is marked on live](detector_levels.png)
 
 The function bench prints the same levels at each strobe as a table in its log.
 
@@ -120,20 +120,18 @@ same tree, 47.82 dBc in CI after the switch below).
 | comparator_stuck_high | 50 | 5 | 26.70 | caught |
 | comparator_swapped | 50 | 5 | 26.73 | caught |
 
-These runs were made on the detector before its follower mirror got the switch that cuts the
-mirror's 47 uA while det_en is low. That switch is fully on whenever det_en is high, so it is
-not expected to change the enabled detector.
+These runs were made on an earlier design: the schematic core, before the detector's follower
+mirror got the switch that cuts its 47 uA while det_en is low, and before the preamplifier's
+bias, the Gm tails and degeneration and the mixer load changed. They have not been repeated on
+the present design.
 
-Wall times of one run of each bench on this 8-core machine, with up to eight other ngspice runs
-sharing it: function 66 to 71 min at each corner (1.2 us of the whole circuit at reltol 1e-3),
-detector 21 min, cal 13 min a corner (five mismatch samples in parallel), gain 13 min, current
-1.3 min, fsm under a minute, startup and s22 a few seconds each. .ci/run prints the wall time of
-its sign-off runs at its end: 91 min 28 s on a clean clone.
+Each bench's wall time at each corner, one ngspice thread a run, is tabled in the README.
 
 ## Not done yet
 
-The open items and their reasons are in signoff/pending. In short: the whole-circuit benches do
-not yet simulate the extracted core, the Verilog-A model and its rows do not exist, the FSM has
-not been through the OpenROAD flow, the output P1dB misses its row at ss_cold, the Gm stage's
-tails lack headroom, the detector's window is not yet counted in trim codes at every corner, and
-the crossings of the ranges have been run only for the current bench at ss_hot (18.52 mA).
+The open items and their reasons are in signoff/pending. In short: the Verilog-A model and its
+rows do not exist, the FSM has not been through the OpenROAD flow, the Gm stage's tails and M1
+still lack headroom at the -4 dBm input at ss_cold and ff_hot (the P1dB row itself is met), the
+cal samples' gain spreads more than the plus or minus 0.5 dB aimed at, the detector's window is
+not yet counted in trim codes at every corner, its square law adds both sides, and CI takes longer
+than 45 minutes on 8 cores.
