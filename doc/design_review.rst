@@ -23,7 +23,8 @@ Status says what has been run on this design so far.
        stated once in the datasheet.
      - gain bench prints both sidebands; the measurement test with I and Q swapped must flip the
        sign of the rejection
-     - met: the upper sideband is 55 to 62 dB above the image at tt, ss_cold and ff_hot
+     - met: the upper sideband is 80.9, 61.4 and 64.7 dB above the image at tt, ss_cold and
+       ff_hot (gain bench, extracted core)
    * - 2
      - A stacked NMOS Gilbert cell leaves M1 or M3 out of saturation at ss_cold well below the
        -4 dBm output.
@@ -52,8 +53,9 @@ Status says what has been run on this design so far.
      - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
      - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
-       LSB spreads with corner") the cal bench prints 0.86 to 0.96 mV at ss_cold, 1.13 to 1.23
-       mV at tt and 1.37 to 1.47 mV at ff_hot, and at least 43.2 dBc after trim at ff_hot
+       LSB spreads with corner") the cal bench prints 0.82 to 0.97 mV at ss_cold, 1.06 to 1.14
+       mV at tt and 1.27 to 1.41 mV at ff_hot, and at least 42.8 dBc after trim at ff_hot
+       (extracted core)
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.
@@ -187,7 +189,10 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - critical
      - A reference device of the stage's own length, at a ratio near 1:10, beside it.
      - gain bench; the cal bench's gain of each sample; crossings
-     - open
+     - fixed in the circuit: a 12/0.13 um reference at 1:8.3 from a threshold-referenced 0.95 mA;
+       the cal bench's samples give 8.26 to 9.35, 5.55 to 7.29 and 6.49 to 7.43 dB at tt,
+       ss_cold and ff_hot (extracted core), all over 3 dB; the spread, up to plus or minus
+       0.87 dB at ss_cold, is still over the plus or minus 0.5 dB aimed at
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.

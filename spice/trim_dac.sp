@@ -29,8 +29,8 @@ xm2_l mid rep_l s_l s_l sg13_lv_pmos w=5.3u l=1.5u ng=1
 * a 6/2 mirror sat 0.5 V away, half in triode, and the LSB spread 0.6 to 2.4 mV over corners
 xda d_h d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
 xma ref d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
-* 100 units: 1.1 mV LSB at tt (0.83 mV at ss_cold, 1.29 mV at ff_hot, about plus or minus
-* 27 mV of range at 1.08 V)
+* 100 units: 1.06 to 1.14 mV LSB at tt (0.82 to 0.97 mV at ss_cold, 1.27 to 1.41 mV at ff_hot,
+* over the cal bench's five samples; about plus or minus 27 mV of range at 1.08 V)
 xdr ref ref vss vss sg13_lv_nmos w=50u l=2u ng=100
 
 * binary units, 1/100 of the reference diode each; the fixed unit makes code 32 balanced

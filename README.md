@@ -30,18 +30,18 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Conversion gain | at least 3 dB | 8.77 dB (both channels 5.76 dB) | tt | extracted core | `signoff sim signoff/upmix.toml gain --corner tt` |
 | Conversion gain | at least 3 dB | 6.42 dB | ss_cold | extracted core | `... gain --corner ss_cold` |
 | Conversion gain | at least 3 dB | 7.00 dB | ff_hot | extracted core | `... gain --corner ff_hot` |
-| Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 5.55 to 7.29 dB | ss_cold | extracted core | `... cal --corner ss_cold` |
+| Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 8.26 to 9.35 dB (tt), 5.55 to 7.29 dB (ss_cold), 6.49 to 7.43 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Output P1dB | at least -4 dBm | +2.52 dBm | tt | extracted core | `... gain --corner tt` |
 | Output P1dB | at least -4 dBm | +0.04 dBm | ss_cold | extracted core | `... gain --corner ss_cold` |
 | Output P1dB | at least -4 dBm | above +2.92 dBm (less than 1 dB compressed at the largest input) | ff_hot | extracted core | `... gain --corner ff_hot` |
 | Vds - Vdsat at the input that gives -4 dBm (M1, tail M3, switch) | printed | +0.076, 0.000, +0.517 V (tt); +0.193, -0.062, +0.536 V (ss_cold); -0.082, +0.013, +0.482 V (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
 | Upper sideband over image | at least 28 dB | 80.9 dB (tt), 61.4 dB (ss_cold), 64.7 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.99 to 48.91 dBc | ss_cold | extracted core | `... cal --corner ss_cold` |
-| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | 42.99 dBc lowest, unmet at ss_cold (2 samples under) | ss_cold | extracted core | `... cal --corner ss_cold` |
-| Carrier suppression before trim (codes 32, 32) | printed | 17.09 to 29.67 dBc | ss_cold | extracted core | `... cal --corner ss_cold` |
-| Equivalent offset before and after trim | printed | 4.14 to 17.62 mV before, 0.45 to 0.89 mV after | ss_cold | extracted core | `... cal --corner ss_cold` |
-| Sideband rejection, 5 mismatch samples | at least 28 dB | 47.76 to 65.84 dB | ss_cold | extracted core | `... cal --corner ss_cold` |
-CAL_TT_FF
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.23 to 48.49 dBc (tt), 42.99 to 48.91 dBc (ss_cold), 42.81 to 51.33 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | unmet: lowest 42.23 (tt), 42.99 (ss_cold), 42.81 dBc (ff_hot), two samples under at each corner | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression before trim (codes 32, 32) | printed | 17.72 to 28.02 dBc (tt), 17.09 to 29.67 dBc (ss_cold), 18.20 to 30.06 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Equivalent offset before and after trim | printed | 5.00 to 16.38 mV before, 0.47 to 0.98 mV after (tt); 4.14 to 17.62 and 0.45 to 0.89 mV (ss_cold); 3.96 to 15.51 and 0.34 to 0.91 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Trim LSB, I and Q | printed | 1.06 to 1.14 mV (tt), 0.82 to 0.97 mV (ss_cold), 1.27 to 1.41 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 49.55 to 64.38 dB (tt), 47.76 to 65.84 dB (ss_cold), 48.19 to 61.38 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Supply current, detector disabled | at most 26 mA | 23.87 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.34 dBc (final codes 21 and 49, the model's) | tt | extracted core | `... function --corner tt` |
@@ -114,7 +114,7 @@ with `signoff sim signoff/upmix.toml BENCH --corner CORNER` (extracted core).
 The sign-off runs of CI add up to about 345 CPU minutes (three function corners 137, fifteen cal
 samples about 143, three gain corners 34, the rest about 30), against the 360 that 8 cores give in
 45 minutes; the longest single run, the function bench at ss_cold, takes 46 minutes by itself.
-CI_WALL
+`bash .ci/run` prints the wall time of its sign-off runs at its end.
 
 ## Ports of tx_top
 

@@ -38,13 +38,11 @@ lumped lattice balun (3.03 nH, 0.30 pF) turns the 200 ohm differential drain loa
 
 Each trim DAC steers 63 binary units between the two fold nodes of its cell, plus one fixed unit
 to the negative side, so code 32 is balanced and one code moves the equivalent offset by about
-1.2 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
+1.1 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
 main cell's device lengths and finger widths, driven by 256 mV from an rppd divider of vdd, so the
-LSB follows the Gm stage and scales with vdd: the cal bench prints 0.86 to 0.96 mV at ss_cold,
-1.13 to 1.23 mV at tt and 1.37 to 1.47 mV at ff_hot over five mismatch samples each
-(`signoff sim signoff/upmix.toml cal --corner CORNER`; the ss_cold figures from the extracted core
-with the present replica, 0.82 to 0.97 mV, the others from the schematic core before the replica
-took the main cell's new tails and degeneration). The DAC reaches the fold nodes
+LSB follows the Gm stage and scales with vdd: the cal bench prints 0.82 to 0.97 mV at ss_cold,
+1.06 to 1.14 mV at tt and 1.27 to 1.41 mV at ff_hot over five mismatch samples each (`signoff sim
+signoff/upmix.toml cal --corner CORNER`, extracted core). The DAC reaches the fold nodes
 through 2.9 kohm with 0.49 pF to ground on its side, because its own code-dependent capacitance
 on the fold nodes otherwise leaks LO.
 
