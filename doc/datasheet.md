@@ -105,6 +105,32 @@ devices inside it.
 
 ![Mixer core as drawn](mixer_core.png)
 
+## Crossings of the ranges
+
+`make crossings JOBS=3` ran the gain, current, startup, stability and detector benches once at
+five crossings outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.08
+V, 85 C), ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V,
+-20 C, res and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are
+judged as at the three corners; several miss.
+
+| Figure (limit) | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|
+| Gain (at least 3 dB) | 5.30 | 11.99 | 6.05 | 10.60 | 2.12, missed |
+| Output P1dB (at least -4 dBm) | -5.04, missed | +2.07 | -0.42 | +1.01 | -4.64, missed |
+| Stage 2 current, mA a side | 6.52 | 7.23 | 5.76 | 7.82 | 5.82 |
+| Supply current (at most 26 mA) | 21.93 | 24.09 | 20.67 | 25.36 | 21.00 |
+| Bias start-up ratio (0.9 to 1.1), -20 and 85 C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Stability (at most 1 mV), uV | 3.5 | 32.9 | 5.7 | 14.8 | 7.3 |
+| Detector gain step (12 to 16 dB) | no figure | 15.56 | no figure | 14.62 | 12.23 |
+| Detector dead zone (at most 1 LSB squared) | no figure | 0.20 | no figure | 0.91 | 1.47, missed |
+| Detector saturation, high and low gain (at least 10 and 50 LSB) | no figure | 6.25 and 35.69, missed | no figure | 6.70 and 7.07, missed | 0.71 and 14.05, missed |
+
+At ss_hot the detector bench's own check stopped it ("trial b did not lower the level as
+planned"), and at ff_low its far tracks started only 144 and -118 mV from the follower, under
+what the bench needs to time a settle; neither gave a figure. The detector's LSB here is still
+1 mV at the tap, as at tt, not one trim code (see signoff/pending, detector_window). The gain
+and P1dB misses are recorded in Design failures, "Gain and P1dB at the crossings".
+
 ## Recorded runs
 
 The function bench was run once at tt with the comparator broken in three ways, each a patch in

@@ -337,3 +337,16 @@ output pair with the swap, so the latched decision was exchanged on the very edg
 The swap now stays high for one more cycle and falls at 200 ns, while the strobe is low, and the
 fsm bench's model detector counts a swap change under a high strobe as a timing error (the earlier
 FSM fails all 4538 cases on it).
+
+## Gain and P1dB at the crossings
+
+The first run of the crossings outside CI (`make crossings JOBS=3`, extracted core) missed two
+rows. At ff_passive_wcs (ff transistors at 1.32 V and 85 C with res and cap wcs) the gain is
+2.12 dB and the output P1dB -4.64 dBm, against 7.00 dB and above +2.92 dBm at ff_hot, which
+differs from it only in the passives; stage 2 runs 5.82 mA a side there against 7.50, since the
+threshold-referenced current falls as rppd rises, and M1 is 0.19 V short of saturation at the
+-4 dBm input. At ss_hot (ss, 1.08 V, 85 C) the output P1dB is -5.04 dBm, with the tails 0.13 V
+and the fold sinks 0.14 V short of saturation at that input. How much of the ff_passive_wcs loss
+comes from the tanks tuned off 5.25 GHz by cap wcs, and how much from the lower stage 2 current,
+has not been separated yet; the crossings stay open in signoff/pending until both rows hold.
+
