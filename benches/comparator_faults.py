@@ -22,6 +22,8 @@ def run(name):
         shutil.copy2(ROOT / path, copy / path)
     with open(ROOT / "tests" / "faults" / f"{name}.patch") as patch:
         subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=patch, check=True)
+    # the function bench simulates the mixer core's extraction, so the copy draws its own layout
+    subprocess.run(["make", "layout"], cwd=copy, capture_output=True, check=True)
     result = subprocess.run(["signoff", "sim", "signoff/upmix.toml", "function", "--corner", "tt"],
                             cwd=copy, capture_output=True, text=True)
     found = re.search(r"code_error_lsb=(\d+)", result.stdout)
