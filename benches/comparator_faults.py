@@ -22,8 +22,10 @@ def run(name):
         shutil.copy2(ROOT / path, copy / path)
     with open(ROOT / "tests" / "faults" / f"{name}.patch") as patch:
         subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=patch, check=True)
-    # the function bench simulates the mixer core's extraction, so the copy draws its own layout
-    subprocess.run(["make", "layout"], cwd=copy, capture_output=True, check=True)
+    # the function bench simulates the mixer core's extraction: the copy takes the drawing made once in main
+    gds = Path("build") / "gds" / "mixer_core.gds"
+    (copy / gds).parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(ROOT / gds, copy / gds)
     result = subprocess.run(["signoff", "sim", "signoff/upmix.toml", "function", "--corner", "tt"],
                             cwd=copy, capture_output=True, text=True)
     found = re.search(r"code_error_lsb=(\d+)", result.stdout)
@@ -31,6 +33,7 @@ def run(name):
 
 
 def main():
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True)
     with ThreadPoolExecutor(len(PATCHES)) as pool:
         results = list(pool.map(run, PATCHES))
     caught = 0
