@@ -168,8 +168,9 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - Measured rates in the plan, a CPU table per bench in the README, block benches through the
        next stage's copy, faults aimed at short decks.
      - README's table; CI wall time
-     - open: the README tables each bench's wall time at tt; the function bench takes about 70
-       minutes a corner with the working detector
+     - open: the README tables each bench's wall time at each corner run; the function bench
+       takes 45 to 55 minutes a corner, and CI's sign-off runs took 101 min 49 s on a clean
+       clone
    * - 16
      - A model gain fitted to the whole-circuit gain deck agrees with it by construction.
      - serious

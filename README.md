@@ -114,7 +114,11 @@ with `signoff sim signoff/upmix.toml BENCH --corner CORNER` (extracted core).
 The sign-off runs of CI add up to about 345 CPU minutes (three function corners 137, fifteen cal
 samples about 143, three gain corners 34, the rest about 30), against the 360 that 8 cores give in
 45 minutes; the longest single run, the function bench at ss_cold, takes 46 minutes by itself.
-`bash .ci/run` prints the wall time of its sign-off runs at its end.
+`bash .ci/run` on a clean clone with an empty HOME passed and spent 101 min 49 s in its sign-off
+runs (467 CPU minutes in all, with its unit tests and layout); for its first hour it shared the
+machine with three runs of `make crossings` and later with three comparator fault runs. signoff
+started the three function runs about 40 minutes in, after the cal and gain runs, so they, at 46
+to 55 minutes each, set the end.
 
 ## Ports of tx_top
 
