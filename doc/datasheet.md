@@ -134,20 +134,17 @@ and P1dB misses are recorded in Design failures, "Gain and P1dB at the crossings
 ## Recorded runs
 
 The function bench was run once at tt with the comparator broken in three ways, each a patch in
-tests/faults applied to a copy of the tree by `make comparator-faults`. Each must end more than
-1 LSB from the model's code (Q code 45), where the normal run ends 0 LSB off (47.99 dBc in the
-same tree, 47.82 dBc in CI after the switch below).
+tests/faults applied to a copy of the tree by `make comparator-faults` (the stuck-low and
+stuck-high copies were run by `signoff sim signoff/upmix.toml function --corner tt` in the copies
+the script had patched, after its first version stopped before simulating them). Each must end
+more than 1 LSB from the model's code (Q code 49), where the normal run ends 0 LSB off at 43.34
+dBc (CI, extracted core).
 
 | Patch | Final Q code | code_error_lsb | cs_dbc | Verdict |
 |---|---|---|---|---|
-| comparator_stuck_low | 47 | 2 | 33.94 | caught |
-| comparator_stuck_high | 50 | 5 | 26.70 | caught |
-| comparator_swapped | 50 | 5 | 26.73 | caught |
-
-These runs were made on an earlier design: the schematic core, before the detector's follower
-mirror got the switch that cuts its 47 uA while det_en is low, and before the preamplifier's
-bias, the Gm tails and degeneration and the mixer load changed. They have not been repeated on
-the present design.
+| comparator_stuck_low | 51 | 2 | 33.54 | caught |
+| comparator_stuck_high | 54 | 5 | 26.72 | caught |
+| comparator_swapped | 54 | 5 | 26.72 | caught |
 
 Each bench's wall time at each corner, one ngspice thread a run, is tabled in the README.
 

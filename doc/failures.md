@@ -350,3 +350,14 @@ and the fold sinks 0.14 V short of saturation at that input. How much of the ff_
 comes from the tanks tuned off 5.25 GHz by cap wcs, and how much from the lower stage 2 current,
 has not been separated yet; the crossings stay open in signoff/pending until both rows hold.
 
+
+## Comparator fault copies without the drawn core
+
+With the mixer core's layout key in the whole-circuit configuration, `make comparator-faults`
+stopped: its copies hold only tracked files, so they had no drawing for signoff to extract, and a
+first fix that ran `make layout` in each of the three copies at once failed in two of them
+(make's exit status 2, with the output not kept). The script now draws the core once in the tree
+and copies the drawing into each patched copy; a run of its preparation with the simulations
+left out put the drawing in all three copies. The two copies it had left were simulated by hand
+with `signoff sim signoff/upmix.toml function --corner tt`, and all three faults were caught
+(datasheet, "Recorded runs").
