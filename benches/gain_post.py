@@ -7,43 +7,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from upmix.linearity import NoCompression, output_p1db  # noqa: E402
+from upmix.linearity import NoCompression, margins_at_output, output_p1db  # noqa: E402
 from upmix.transmit import RATED_AVAILABLE_DBM, BOTH_CHANNELS_DB, measure_transmit  # noqa: E402
 from upmix.benchlog import printed_value, read_log  # noqa: E402
-from upmix.waveform import MeasurementError, read_wrdata  # noqa: E402
+from upmix.waveform import read_wrdata  # noqa: E402
 
 SWEEP_SCALES = ["0.5", "1", "2", "3", "4", "5"]
 SWEEP_TONE = 50e6
 HEADROOM_OUTPUT_DBM = -4.0
-
-
-def headroom_at_output(scales, outputs_dbm, margins, level_dbm=HEADROOM_OUTPUT_DBM):
-    """Each margin at the input that gives level_dbm out, and that input as a scale of the rated one.
-
-    The crossing is found in dB between the two sweep points that bracket the level, and the
-    margins, which move about linearly with the drive amplitude, are interpolated there.
-    """
-    scales = [float(scale) for scale in scales]
-    outputs_dbm = [float(level) for level in outputs_dbm]
-    if len(scales) != len(outputs_dbm) or any(len(values) != len(scales) for values in margins.values()):
-        raise MeasurementError("headroom sweep columns differ in length")
-    if any(b <= a for a, b in zip(scales, scales[1:])):
-        raise MeasurementError("headroom sweep scales do not rise")
-    if not all(math.isfinite(value) for value in outputs_dbm + [v for values in margins.values() for v in values]):
-        raise MeasurementError("non-finite value in the headroom sweep")
-    if outputs_dbm[0] >= level_dbm:
-        raise MeasurementError(f"the smallest input already gives {outputs_dbm[0]:.2f} dBm, at or above {level_dbm} dBm")
-    above = [index for index, level in enumerate(outputs_dbm) if level >= level_dbm]
-    if not above:
-        raise MeasurementError(f"the sweep never reaches {level_dbm} dBm (largest {max(outputs_dbm):.2f} dBm)")
-    upper = above[0]
-    lower = upper - 1
-
-    low_db, high_db = 20 * math.log10(scales[lower]), 20 * math.log10(scales[upper])
-    fraction = (level_dbm - outputs_dbm[lower]) / (outputs_dbm[upper] - outputs_dbm[lower])
-    scale = 10 ** ((low_db + fraction * (high_db - low_db)) / 20)
-    weight = (scale - scales[lower]) / (scales[upper] - scales[lower])
-    return scale, {name: values[lower] + weight * (values[upper] - values[lower]) for name, values in margins.items()}
 
 
 
@@ -89,7 +60,7 @@ def main():
         margins["m3"].append((vdd - source).min() - vdsat["m3"])
         margins["switch"].append((wave["v(xdut.mix_p)"][window] - fold).min() - vdsat["switch"])
         margins["sink"].append(fold.min() - vdsat["sink"])
-    scale, at_level = headroom_at_output(SWEEP_SCALES, outputs, margins)
+    scale, at_level = margins_at_output(SWEEP_SCALES, outputs, margins, HEADROOM_OUTPUT_DBM)
     print(f"headroom_scale = {scale:.3f}")
     for name, value in at_level.items():
         print(f"{name}_margin_v = {value:.3f}")

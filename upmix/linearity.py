@@ -59,6 +59,31 @@ def output_p1db(input_dbm, output_dbm, small_signal_points: int = 3) -> Compress
     return CompressionPoint(float(input_point), float(input_point + small_signal_gain - 1.0), small_signal_gain)
 
 
+def margins_at_output(scales, output_dbm, margins, level_dbm: float) -> tuple[float, dict[str, float]]:
+    """Each margin at the drive that gives level_dbm out, and that drive as a scale of the rated one.
+
+    The crossing is found in dB between the two sweep points that bracket the level, and the
+    margins, which move about linearly with the drive amplitude, are interpolated there.
+    """
+    names = list(margins)
+    drive, outputs, *columns = _sweep(scales, output_dbm, *(margins[name] for name in names))
+    if np.any(drive <= 0):
+        raise MeasurementError("drive scale at or below zero in the sweep")
+    if outputs[0] >= level_dbm:
+        raise MeasurementError(f"the smallest input already gives {outputs[0]:.2f} dBm, at or above {level_dbm} dBm")
+    above = np.nonzero(outputs >= level_dbm)[0]
+    if above.size == 0:
+        raise MeasurementError(f"the sweep never reaches {level_dbm} dBm (largest {outputs.max():.2f} dBm)")
+    upper = int(above[0])
+    lower = upper - 1
+
+    low_db, high_db = 20 * np.log10(drive[lower]), 20 * np.log10(drive[upper])
+    fraction = (level_dbm - outputs[lower]) / (outputs[upper] - outputs[lower])
+    scale = float(10 ** ((low_db + fraction * (high_db - low_db)) / 20))
+    weight = (scale - drive[lower]) / (drive[upper] - drive[lower])
+    return scale, {name: float(column[lower] + weight * (column[upper] - column[lower])) for name, column in zip(names, columns)}
+
+
 @dataclass(frozen=True)
 class InterceptFit:
     oip3_dbm: float
