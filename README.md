@@ -57,7 +57,7 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 17.9 uV (tt), 14.3 uV (ss_cold), 13.0 uV (ff_hot); 1381 mV on the detector before its fix | all three | extracted core | `... stability --corner CORNER` |
 | Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.542 (tt), 0.485 (ss_cold), 0.582 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
 | Mixer core DRC, LVS, extraction, planted LVS fault | clean, match, caught | SIGNOFF PASS, 1419 um2 | none | extracted | `make layout && signoff run signoff/mixer_core.toml` |
-| Output return loss (stretch) | better than -10 dB | -7.99 dB, unmet | tt | extracted core | `... s22 --corner tt` |
+| Output return loss (stretch) | better than -10 dB | unmet: -7.99 dB (tt), -6.17 dB (ss_cold), -9.19 dB (ff_hot) | all three | extracted core | `bash .ci/run` (signoff run, clean clone) |
 | OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
