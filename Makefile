@@ -2,6 +2,8 @@
 CONFIG := signoff/upmix.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/gds/mixer_core.gds
 
 .PHONY: setup test function bench signoff ci fsm clean comparator-faults plots crossings
 
@@ -12,17 +14,17 @@ test: setup
 	python3 -m pytest -q tests
 
 # the whole transmitter with the FSM in d_cosim at the typical corner
-function: setup
+function: setup $(GDS)
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
-bench: setup
+bench: setup $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 fsm: setup
 	python3 benches/fsm_bench.py
 
-signoff: setup
+signoff: setup $(GDS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 ci:
@@ -32,12 +34,12 @@ clean:
 	rm -rf build
 
 # function bench at tt with the comparator stuck low, stuck high and swapped (about 70 min each)
-comparator-faults: setup
+comparator-faults: setup $(GDS)
 	python3 benches/comparator_faults.py
 
 # the shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_bcs,ff_passive_wcs
-crossings: setup
+crossings: setup $(GDS)
 	signoff sim crossings/upmix.toml gain current startup stability detector -j $(JOBS) --corner $(CROSSINGS)
 
 # datasheet plots from the gain and function runs at tt that `make bench` and `make function` leave
@@ -46,10 +48,14 @@ plots: setup
 	python3 doc/plots.py build/signoff/upmix.sim.gain/spec/gain/tt build/signoff/upmix.sim.function/spec/function/tt
 
 .PHONY: layout layout-png
-# mixer core from the kit's PCells into build/gds/mixer_core.gds
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer_core.py
+# mixer core from the kit's PCells; every target that simulates the whole circuit needs it
+$(GDS): layout/mixer_core.py
+	$(KLAYOUT) -r layout/mixer_core.py
 
-# doc/mixer_core.png from the GDS that `make layout` writes
-layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer_core_png.py
+# a fault's build redraws the core from its patched script, so this one always draws
+layout:
+	$(KLAYOUT) -r layout/mixer_core.py
+
+# doc/mixer_core.png from the drawn core
+layout-png: $(GDS)
+	$(KLAYOUT) -r layout/mixer_core_png.py

@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+MODEL_SOURCE = ROOT / "model" / "upmix_tx.va"
+MODEL_IMAGE = "upmix_tx.osdi"
 
 
 class RunError(RuntimeError):
@@ -62,6 +64,26 @@ def transmitter(parameters, dut_codes=True):
     return "\n".join(lines) + "\n"
 
 
+def compile_model(folder):
+    """Compiles the Verilog-A model into the run folder, where run_deck loads it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / MODEL_IMAGE
+    result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(image)], capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise RunError(f"openvaf failed on {MODEL_SOURCE}: {result.stdout}{result.stderr}")
+    return image
+
+
+def model_card(name, parameters):
+    """A .model line of upmix_tx with the given parameters, continued every few values."""
+    items = [f"{key}={value:.9g}" if isinstance(value, float) else f"{key}={value}" for key, value in parameters.items()]
+    lines = [f".model {name} upmix_tx"]
+    for start in range(0, len(items), 6):
+        lines.append("+ " + " ".join(items[start:start + 6]))
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(corner, name, body, control, options=None):
     """Writes NAME.sp in the run folder and runs it; returns the log text. options, if given,
     is an .option line that follows the header's own."""
@@ -69,6 +91,9 @@ def run_deck(corner, name, body, control, options=None):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / model}" for model in OSDI_MODELS]
+    # the model, where compile_model has put it in this folder
+    if (folder / MODEL_IMAGE).is_file():
+        init.append(f"osdi {folder / MODEL_IMAGE}")
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     deck = folder / f"{name}.sp"
