@@ -5,13 +5,20 @@ JOBS ?= $(shell nproc)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/mixer_core.gds
 
-.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots crossings
+.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots crossings model
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
-test: setup
+test: setup model
 	python3 -m pytest -q tests
+
+# the Verilog-A model; every bench that runs it compiles its own copy into its run folder
+model: build/model/upmix_tx.osdi
+
+build/model/upmix_tx.osdi: model/upmix_tx.va
+	mkdir -p build/model
+	openvaf model/upmix_tx.va -o $@
 
 # the whole transmitter with the FSM in d_cosim at the typical corner
 function: setup $(GDS)

@@ -42,13 +42,13 @@ class Corner:
             raise RunError(f"not started by signoff: {missing} is unset") from None
 
 
-def transmitter(parameters, dut_codes=True):
+def transmitter(parameters, dut_codes=True, drive="tx_drive.inc"):
     """Netlist of tx_top with the bench drive. Every run of one sample shares it, so the
     mismatch draws line up; only .param values and the control block differ."""
     lines = [
         f".include {ROOT}/spice/tx_top.sp",
         f".include {ROOT}/spice/iq_mixer.sp",
-        f".include {ROOT}/benches/tx_drive.inc",
+        f".include {ROOT}/benches/{drive}",
     ]
     if dut_codes:
         lines.append(f".include {ROOT}/benches/tx_codes.inc")

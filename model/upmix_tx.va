@@ -57,6 +57,8 @@ module upmix_tx(bbi_p, bbi_n, bbq_p, bbq_n,
   parameter real sat_high = 10 from (0:inf);
   parameter real dead_zone = 0.5 from [0:inf);
   parameter real offset = 0;
+  // blind detector for the FSM benches (1): the level holds at that of L0, whatever the codes
+  parameter integer blind = 0 from [0:1];
   // square-law output per mV^2 in low gain (V), its filter and the hold switch
   parameter real level_scale = 1e-3 from (0:inf);
   parameter real tau_level = 5e-9 from (0:inf);
@@ -112,7 +114,7 @@ module upmix_tx(bbi_p, bbi_n, bbq_p, bbq_n,
     // square law with each gain's saturation, then the output filter
     enable = logic_level(V(det_en), vhigh);
     high = logic_level(V(det_gain), vhigh);
-    power = l_re * l_re + l_im * l_im;
+    power = blind ? l0_re * l0_re + l0_im * l0_im : l_re * l_re + l_im * l_im;
     clip = sat_low + high * (sat_high - sat_low);
     gain = 1 + high * (gain_step - 1);
     I(level) <+ V(level) - enable * level_scale * gain * min(power, clip * clip);

@@ -73,11 +73,11 @@ with its reason, in signoff/pending, which CI prints.
 
 The project needs `signoff`, the sign-off tool, on the PATH. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
-It also needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13 (the `iverilog` and `vvp` that
-match ngspice's libvvp), Yosys, KLayout 0.30 (the mixer core's layout and DRC), Magic and Netgen
+It also needs ngspice 45 with OSDI and d_cosim, OpenVAF (the Verilog-A model), Icarus Verilog 13
+(the `iverilog` and `vvp` that match ngspice's libvvp), Yosys, KLayout 0.30 (the mixer core's layout and DRC), Magic and Netgen
 (signoff's LVS and extraction), the IHP SG13G2 PDK under $PDK_ROOT, and Python 3.11 with numpy and
-pytest (matplotlib for the plots only). `make setup` installs the Python packages; the rest come with the machine image, and
-.ci/run stops with a message when one is missing.
+pytest (matplotlib for the plots only). `make setup` installs the Python packages; the rest come
+with the machine image, and .ci/run stops with a message when one is missing.
 
 ## Use
 
@@ -144,6 +144,7 @@ both detector gains, so every trial would be undone and the codes would stay at 
 |---|---|
 | spice/ | one block a file: mixer_core, iq_mixer, trim_dac, preamp, balun, bias, detector, inductor, tx_top |
 | rtl/ | cal_fsm.sv |
+| model/ | upmix_tx.va, the Verilog-A model of the transmitter (gain, compression, leakage against the trim codes, detector), compiled with OpenVAF |
 | benches/ | ngspice decks and their Python post-processing, the cal and function command benches, and benches/fsm/ for the FSM's Icarus benches, replay and d_cosim wrapper |
 | upmix/ | measurements: waveform reading, coherent tone power, gain, P1dB, carrier suppression, sideband rejection, equivalent offset, two-tone fit, return loss, leakage fit |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
