@@ -227,3 +227,108 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - drc, lvs and the planted lvs fault of the mixer core; its gm_cell row
      - met: gm 0.542, 0.485 and 0.582 mS at tt, ss_cold and ff_hot (extracted, degeneration
        5.3 um wide; Design failures, "Gm cell short of its transconductance at ss_cold")
+
+Review of the drawn core's landing
+----------------------------------
+
+The landing with the drawn mixer core was read again as at a design review: its netlists, the
+layout script, the crossings table, a clean clone's CI, the README's first commands on a fresh
+clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 23
+     - On a fresh clone `make function` and every `make bench` stop at once, because nothing draws
+       the mixer core before a whole-circuit bench needs its extraction.
+     - serious
+     - The drawing is a file target made from layout/mixer_core.py, and every target that
+       simulates depends on it. .ci/run calls `make test`, the README's test command.
+     - `make function` and `make test` on a fresh clone
+     - fixed
+   * - 24
+     - A clean clone's sign-off took 54 to 102 minutes, because signoff starts runs in the order the
+       rows are listed and the three function runs (45 to 55 minutes each) started 17 to 40
+       minutes in.
+     - serious
+     - The locked limits list the function rows first. The cal bench's reset-code transmit run is
+       replaced by the reset-code leak run's own carrier, which cut a sample from 9.5 to 5.1 CPU
+       minutes.
+     - CI wall time in the README
+     - see the README's run-time table
+   * - 25
+     - At fast transistors with wcs passives the gain is 2.1 dB and the OP1dB -4.6 dBm, because
+       stage 2's reference falls as rppd rises while the tanks' loads rise with it.
+     - critical
+     - A bias whose gm tracks the loads' rppd, tanks that keep their gain with cap_cmim 10 % off.
+     - `make crossings`, gain bench at the three corners
+     - open (signal path over the whole range)
+   * - 26
+     - The detector's rows run at tt only, with the comparator's offset and level limit typed in.
+     - serious
+     - Rows at all three corners in codes, with threshold and level limit found at the corner.
+     - model_cal at every corner; detector bench in the crossings
+     - open: model_cal prints the window in codes at every corner, from the detector deck with
+       the typed tt offset and level limit
+   * - 27
+     - The model's OIP3 comes from a fit of block decks that nothing compares with an
+       intermodulation run of the transistors.
+     - serious
+     - A short whole-circuit two-tone bench near 60 and 70 MHz at each corner, and a row of the
+       project's own holding the model's OIP3 within 2 dB of it.
+     - twotone bench
+     - see the README's results
+   * - 28
+     - The detector's window is to be counted in trim codes, but the detector bench holds no leak
+       path, so the carrier per code would be a typed tt number again.
+     - serious
+     - model_cal holds both the leak decks and the detector deck at the same corner and prints the
+       window in codes.
+     - model_cal at every corner
+     - built; the window misses (4.55 and 22.3 codes at tt against 10 and 50)
+   * - 29
+     - The fsm bench's behavioural detector saturates at 10 and 50 codes with a 7 dB step, while
+       the circuit saturates at about 5.5 and 26.7 codes with a 14.2 dB step, so nulls far out on
+       both axes that pass in the bench leave the circuit's codes at 32.
+     - serious
+     - The fsm bench runs the FSM around the model's detector, with the circuit's figures in
+       codes, and keeps the cases the window does not reach as listed misses.
+     - fsm bench
+     - fixed in the bench: 0 failures and 35 listed misses over 245 cases
+   * - 30
+     - With OIP3, calibration time and gain agreement on one model bench, a fault aimed at OIP3
+       reruns the whole-circuit and calibration decks at three corners.
+     - serious
+     - Three benches: model (path deck and the model's two-tone), model_gain, model_cal.
+     - CI run-time table
+     - fixed
+   * - 31
+     - The core is simulated from its extraction, so a degeneration slip patched into the
+       schematic alone changes nothing simulated.
+     - serious
+     - The slip patches layout/mixer_core.py and spice/mixer_core.sp alike and its fault entry
+       rebuilds the drawing.
+     - the degeneration fault
+     - see Design failures, "Degeneration fault against a tanh model"
+   * - 32
+     - The trim DAC's replica copies the Gm cell by hand and no row holds the trim range, which is
+       26.2 mV at the lowest ss_cold sample against 28 mV.
+     - serious
+     - A short DAC-plus-Gm deck printing lsb_mv and range_mv with a row of the project's own.
+     - that deck at three corners and five crossings
+     - open (signal path over the whole range)
+   * - 33
+     - At the benches' 10 ps step the third-order products of a two-tone read a constant -40 dBc
+       whatever the level, an integration floor, and a 5.3 GHz tone reads 0.6 dB low.
+     - serious
+     - The two-tone bench runs at 2.5 ps or less, and decks whose figures are compared run at the
+       same step.
+     - twotone bench; model_gain
+     - see the README's results

@@ -161,7 +161,27 @@ def measure_two_tone(
     high: float = TONE_HIGH,
     load_ohm: float = LOAD_OHM,
     points: int | None = None,
+    interpolation: str = "linear",
 ) -> TwoToneSpectrum:
     """With 6 and 7 MHz tones a 1 us window holds whole periods of every tone."""
-    tones = measure_tones(time, output, two_tone_frequencies(lo_frequency, low, high), start, stop, load_ohm, points)
+    tones = measure_tones(
+        time, output, two_tone_frequencies(lo_frequency, low, high), start, stop, load_ohm, points, interpolation
+    )
     return TwoToneSpectrum(*tones)
+
+
+def fit_two_tone(input_dbm, spectra, slope_tolerance: tuple[float, float] = (0.2, 0.5)) -> InterceptFit:
+    """Each side is fitted on its own, the low tone with the low product and the high tone with
+    the high one, and the lower intercept is kept. Both sides must pass the slope check."""
+    spectra = list(spectra)
+    if len(spectra) != len(input_dbm):
+        raise MeasurementError(f"{len(input_dbm)} input levels for {len(spectra)} spectra")
+    low = fit_oip3(
+        input_dbm, [spectrum.low_tone.power_dbm for spectrum in spectra],
+        [spectrum.low_im3.power_dbm for spectrum in spectra], slope_tolerance,
+    )
+    high = fit_oip3(
+        input_dbm, [spectrum.high_tone.power_dbm for spectrum in spectra],
+        [spectrum.high_im3.power_dbm for spectrum in spectra], slope_tolerance,
+    )
+    return low if low.oip3_dbm <= high.oip3_dbm else high
