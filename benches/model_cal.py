@@ -38,14 +38,43 @@ def detector_deck():
     return body + "\n", control
 
 
-def detector_figures(corner):
+def detector_figures(corner, per_code_mv):
+    """Gain step, dead zone and both saturation levels of the detector deck at this corner, in the
+    model's units (mV and mV^2 at the tap). A gain saturates where one code squared of change, at
+    the narrower axis's carrier per code, no longer moves its level by the comparator's threshold
+    (in low gain, by the threshold over the nominal gain step). The level ladders are rescaled by
+    the tap carrier that the deck measured, since at ss_cold the tap reads about 6 % under its
+    schedule."""
     body, control = detector_deck()
     run_deck(corner, "detector", body, control)
+    post = detector_post
     try:
-        numbers = detector_post.read_numbers(corner.folder / "detector.log")
-        return detector_post.figures(numbers, corner.vdd)
-    except detector_post.BenchError as error:
+        numbers = post.read_numbers(corner.folder / "detector.log")
+        scale_high = post.need(numbers, "tap_5mv_mv") / 5
+        scale_low = post.need(numbers, "tap_65mv_mv") / 65
+        high = [(scale_high * amplitude, level) for amplitude, level in post.levels(numbers, "level_hi", post.HIGH_AMPLITUDES)]
+        low = [(scale_low * amplitude, level) for amplitude, level in post.levels(numbers, "level_lo", post.LOW_AMPLITUDES)]
+        slope_high = post.small_signal_slope(high, 2 * scale_high)
+        slope_low = post.small_signal_slope(low, 10 * scale_low)
+        if slope_high <= 0 or slope_low <= 0:
+            raise post.BenchError("the square-law output does not rise with the carrier")
+
+        # comparator threshold at the square-law output, as the block bench takes it
+        step = post.need(numbers, "trial_b_level_step_mv")
+        seen = post.need(numbers, "trial_b_input_mv")
+        if step > -1 or seen > 0:
+            raise post.BenchError("trial b did not lower the level as planned")
+        systematic = post.OFFSET_MEAN_MV + post.need(numbers, "pedestal_mv")
+        threshold = (3 * post.OFFSET_SIGMA_MV + abs(systematic) + abs(post.need(numbers, "droop_mv"))) / (seen / step)
+    except post.BenchError as error:
         raise RunError(f"detector deck: {error}") from None
+
+    per_code2 = per_code_mv**2
+    return {"gain_step": slope_high / slope_low, "dead_zone": threshold / slope_high, "offset": 0.0,
+            "sat_high": min(post.saturation(post.local_slopes(high), threshold / per_code2), post.range_limit(high)),
+            "sat_low": min(post.saturation(post.local_slopes(low), threshold / (post.LOW_GAIN_POWER_RATIO * per_code2)),
+                           post.range_limit(low)),
+            "threshold_mv": threshold}
 
 
 def main():
@@ -53,27 +82,26 @@ def main():
     netlist = transmitter(bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q))
     phasors, _, dac_i, dac_q = measure_leakage(corner, netlist, LEAKAGE_CODES, "leak")
     leakage = leakage_parameters(phasors, dac_i, dac_q)
+    per_code = {axis: abs(complex(leakage[f"a{axis}_re"], leakage[f"a{axis}_im"])) for axis in ("i", "q")}
+    if not all(math.isfinite(value) and value > 0 for value in per_code.values()):
+        raise RunError(f"carrier per code {per_code} mV is not a positive number")
+    narrow = min(per_code.values())
 
-    # the block bench counts 1 mV peak at the tap as its LSB, which is the model's unit
-    figures = detector_figures(corner)
-    detector = {"gain_step": 10 ** (figures["gain_step_db"] / 10), "dead_zone": figures["dead_zone_lsb2"],
-                "offset": 0.0, "sat_low": figures["sat_low_lsb"], "sat_high": figures["sat_high_lsb"]}
-
-    code_i, code_q, cal_time_us = find_codes({**leakage, **detector}, corner.folder / "search")
+    figures = detector_figures(corner, narrow)
+    threshold = figures.pop("threshold_mv")
+    code_i, code_q, cal_time_us = find_codes({**leakage, **figures}, corner.folder / "search")
     print(f"cal_time_us = {cal_time_us:.3f}")
     print(f"code_i = {code_i}")
     print(f"code_q = {code_q}")
 
-    # window in codes, at the axis whose carrier per code makes it narrowest
-    per_code = {axis: abs(complex(leakage[f"a{axis}_re"], leakage[f"a{axis}_im"])) for axis in ("i", "q")}
-    if not all(math.isfinite(value) and value > 0 for value in per_code.values()):
-        raise RunError(f"carrier per code {per_code} mV is not a positive number")
+    # the detector's window in codes, at the axis with the smaller carrier per code
     for axis, value in per_code.items():
         print(f"tap_mv_per_code_{axis} = {value:.4f}")
-    print(f"gain_step_db = {figures['gain_step_db']:.3f}")
-    print(f"dead_zone_codes2 = {max(detector['dead_zone'] / value**2 for value in per_code.values()):.4f}")
-    print(f"sat_high_codes = {min(detector['sat_high'] / value for value in per_code.values()):.3f}")
-    print(f"sat_low_codes = {min(detector['sat_low'] / value for value in per_code.values()):.3f}")
+    print(f"threshold_mv = {threshold:.4f}")
+    print(f"gain_step_db = {10 * math.log10(figures['gain_step']):.3f}")
+    print(f"dead_zone_codes2 = {figures['dead_zone'] / narrow**2:.4f}")
+    print(f"sat_high_codes = {figures['sat_high'] / narrow:.3f}")
+    print(f"sat_low_codes = {figures['sat_low'] / narrow:.3f}")
 
 
 if __name__ == "__main__":

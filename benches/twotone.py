@@ -1,11 +1,15 @@
-"""Two-tone bench: third-order intercept of the whole transmitter on its transistors."""
+"""Two-tone bench: third-order intercept of the whole transmitter on its transistors, and of the model
+with its parameters from the path deck at the same corner, at the same tones and levels."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.model_oip3 import model_two_tone  # noqa: E402
+from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
 from benches.txrun import Corner, RunError, run_deck, transmitter  # noqa: E402
+from upmix.modelfit import FitError  # noqa: E402
 from upmix.linearity import fit_two_tone, measure_two_tone  # noqa: E402
 from upmix.spectrum import dbm_from_watts  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, available_power_w  # noqa: E402
@@ -66,17 +70,34 @@ def two_tone_fit(folder, stem):
     return fit_two_tone(inputs, spectra, slope_tolerance=(0.15, 0.3))
 
 
+# the model is memoryless, so its window needs no settling
+MODEL_WINDOW = (0.0, 100e-9)
+
+
+def model_intercept(corner):
+    levels, path = measure_path(corner)
+    print_path(levels, path)
+    inputs, spectra = model_two_tone(corner, path.parameters, low=TONE_LOW, high=TONE_HIGH,
+                                     scales=tuple(level / RATED_LEG_V for level in TONE_LEVELS),
+                                     window=MODEL_WINDOW, stem="model_two_tone")
+    return fit_two_tone(inputs, spectra, slope_tolerance=(0.15, 0.3))
+
+
 def main():
     corner = Corner.from_environment()
     try:
         fit = transistor_two_tone(corner)
-    except (RunError, MeasurementError) as error:
+        model = model_intercept(corner)
+    except (RunError, MeasurementError, FitError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1
     print(f"oip3_transistor_dbm = {fit.oip3_dbm:.3f}")
     print(f"iip3_transistor_dbm = {fit.iip3_dbm:.3f}")
     print(f"im3_slope = {fit.im3_slope:.3f}")
     print(f"tone_slope = {fit.fundamental_slope:.3f}")
+    print(f"oip3_model_dbm = {model.oip3_dbm:.3f}")
+    print(f"model_im3_slope = {model.im3_slope:.3f}")
+    print(f"oip3_error_db = {abs(model.oip3_dbm - fit.oip3_dbm):.3f}")
     return 0
 
 

@@ -24,16 +24,23 @@ module upmix_tx(bbi_p, bbi_n, bbq_p, bbq_n,
   // output resistance, the balun's 50 ohm
   parameter real rout = 50 from (0:inf);
 
-  // Gm stage, switching quad and mixer load, from the path deck:
-  // v_mix = ymix tanh(x / xmix), x the differential baseband input (V), v_mix the fundamental
-  // at the mixer load (V peak differential)
-  parameter real ymix = 0.1 from (0:inf);
-  parameter real xmix = 1.0 from (0:inf);
+  // Gm stage, switching quad and mixer load, from the path deck: y = a1_mix x + a3_mix x^3
+  // + a5_mix x^5 on each channel, x the differential baseband (V), fitted so that its describing
+  // function gives the fundamental at the mixer load (V peak differential). x is clamped to
+  // xmax_mix, the largest baseband amplitude of the fit, because the polynomial is only valid
+  // over the levels it was fitted to
+  parameter real a1_mix = 0.2 from (0:inf);
+  parameter real a3_mix = 0;
+  parameter real a5_mix = 0;
+  parameter real xmax_mix = 1.0 from (0:inf);
 
-  // preamplifier, from the same deck: v_tap = ytap tanh(v_mix / xtap), instantaneous on the RF
-  // waveform, v_tap across the stage 2 drains
-  parameter real ytap = 1.0 from (0:inf);
-  parameter real xtap = 1.0 from (0:inf);
+  // preamplifier, from the same deck: the same law with a1_tap, a3_tap and a5_tap on the
+  // instantaneous RF waveform at the mixer load, giving v_tap across the stage 2 drains, its
+  // input clamped to xmax_tap, the largest mixer-load amplitude of the fit
+  parameter real a1_tap = 10 from (0:inf);
+  parameter real a3_tap = 0;
+  parameter real a5_tap = 0;
+  parameter real xmax_tap = 0.2 from (0:inf);
 
   // balun: output amplitude in 50 ohm over tap amplitude
   parameter real balun = 0.3 from (0:inf);
@@ -69,6 +76,15 @@ module upmix_tx(bbi_p, bbi_n, bbq_p, bbq_n,
   real b_i0, b_i1, b_i2, b_i3, b_i4, b_i5, b_q0, b_q1, b_q2, b_q3, b_q4, b_q5;
   real enable, high, track, swap;
 
+  analog function real odd_law;
+    input value, limit, c1, c3, c5;
+    real value, limit, c1, c3, c5, clamped;
+    begin
+      clamped = min(max(value, -limit), limit);
+      odd_law = clamped * (c1 + clamped * clamped * (c3 + c5 * clamped * clamped));
+    end
+  endfunction
+
   analog function real logic_level;
     input value, top;
     real value, top;
@@ -99,12 +115,12 @@ module upmix_tx(bbi_p, bbi_n, bbq_p, bbq_n,
     if (rf) begin
       x_i = V(bbi_p, bbi_n);
       x_q = V(bbq_p, bbq_n);
-      y_i = ymix * tanh(x_i / xmix);
-      y_q = ymix * tanh(x_q / xmix);
+      y_i = odd_law(x_i, xmax_mix, a1_mix, a3_mix, a5_mix);
+      y_q = odd_law(x_q, xmax_mix, a1_mix, a3_mix, a5_mix);
       phase = `M_TWO_PI * flo * $abstime;
       v_mix = y_i * cos(phase) - y_q * sin(phase)
-            + 1e-3 * (l_re * cos(phase) - l_im * sin(phase)) * xtap / ytap;
-      v_tap = ytap * tanh(v_mix / xtap);
+            + 1e-3 * (l_re * cos(phase) - l_im * sin(phase)) / a1_tap;
+      v_tap = odd_law(v_mix, xmax_tap, a1_tap, a3_tap, a5_tap);
     end else begin
       v_tap = 0;
     end

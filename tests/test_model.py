@@ -86,16 +86,33 @@ def test_comparator_offset_follows_swap(tmp_path):
     assert swapped["cmp"] == pytest.approx(-1e-3 * 25 * -0.2, rel=1e-2)
 
 
-def test_signal_path_gain_and_compression(tmp_path):
-    # DC on I gives a carrier: rf = balun ytap tanh(ymix tanh(x / xmix) / xtap)
-    path = {"rf": 1, "l0_re": 0.0, "l0_im": 0.0, "ymix": 0.05, "xmix": 0.2, "ytap": 0.8, "xtap": 0.1, "balun": 0.25}
-    control = "tran 2p 2n 0 2p\nset wr_singlescale\nset wr_vecnames\nwrdata wave v(rf)"
-    for x in (0.01, 0.2):
-        run_model(tmp_path, path, baseband=(x, 0.0), control=control)
-        wave = read_wrdata(tmp_path / "wave")
-        tone = measure_tone(wave.time, wave["v(rf)"], 5.25e9, 2e-9 - 10 / 5.25e9, 2e-9)
-        mix = 0.05 * math.tanh(x / 0.2)
-        # the fundamental of ytap tanh(B cos / xtap), by direct integration
-        phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
-        fundamental = 2 * np.mean(0.8 * np.tanh(mix * np.cos(phase) / 0.1) * np.cos(phase))
-        assert tone.amplitude == pytest.approx(0.25 * fundamental, rel=5e-3)
+def odd_law(value, limit, a1, a3, a5):
+    value = np.clip(value, -limit, limit)
+    return a1 * value + a3 * value**3 + a5 * value**5
+
+
+PATH = {"rf": 1, "l0_re": 0.0, "l0_im": 0.0, "a1_mix": 0.25, "a3_mix": 0.6, "a5_mix": -2.0, "xmax_mix": 0.3,
+        "a1_tap": 8.0, "a3_tap": -60.0, "a5_tap": -500.0, "xmax_tap": 0.08, "balun": 0.25}
+CARRIER = "tran 2p 2n 0 2p\nset wr_singlescale\nset wr_vecnames\nwrdata wave v(rf)"
+
+
+def carrier_amplitude(folder):
+    wave = read_wrdata(folder / "wave")
+    return measure_tone(wave.time, wave["v(rf)"], 5.25e9, 2e-9 - 10 / 5.25e9, 2e-9).amplitude
+
+
+@pytest.mark.parametrize("x", [0.01, 0.2, 0.5])
+def test_signal_path_polynomials_and_clamps(tmp_path, x):
+    # DC on I gives a carrier of the mixer law's value; 0.5 V is past the mixer clamp (0.3 V),
+    # and the mixer's 86 mV there is past the tap clamp (80 mV)
+    run_model(tmp_path, PATH, baseband=(x, 0.0), control=CARRIER)
+    mix = odd_law(x, 0.3, 0.25, 0.6, -2.0)
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    fundamental = 2 * np.mean(odd_law(mix * np.cos(phase), 0.08, 8.0, -60.0, -500.0) * np.cos(phase))
+    assert carrier_amplitude(tmp_path) == pytest.approx(0.25 * fundamental, rel=2e-3)
+
+
+def test_leakage_lands_at_the_tap_in_millivolts(tmp_path):
+    # 3 mV of leakage at the tap is 0.75 mV at rf_out through a balun of 0.25
+    run_model(tmp_path, {**PATH, "l0_re": 3.0}, control=CARRIER)
+    assert carrier_amplitude(tmp_path) == pytest.approx(0.25 * 3e-3, rel=2e-3)

@@ -1,0 +1,88 @@
+"""Model OIP3 bench: path deck for the parameters, then the model's upper-sideband two-tone."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
+from benches.txrun import Corner, compile_model, model_card, run_deck  # noqa: E402
+from upmix.linearity import TONE_HIGH, TONE_LOW, fit_two_tone, measure_two_tone  # noqa: E402
+from upmix.spectrum import dbm_from_watts  # noqa: E402
+from upmix.transmit import LO_FREQUENCY, available_power_w  # noqa: E402
+from upmix.waveform import read_wrdata  # noqa: E402
+
+# per-tone scales of the rated 63 mV a leg, each 3 dB apart, where the model's third-order
+# products still rise 3 dB per dB
+TWO_TONE_SCALES = (0.125, 0.177, 0.25)
+TWO_TONE_WINDOW = (0.0, 1e-6)
+MODEL_STEP = 2.5e-12
+
+
+def model_instance(name, card):
+    """The model into 50 ohm, its code and detector pins grounded."""
+    grounded = " ".join(["0"] * 16)
+    return f"{name} bbi_p bbi_n bbq_p bbq_n {grounded} rf_out live held cmp {card}\nrload rf_out 0 50\n"
+
+
+def model_parameters(path_parameters):
+    return {**path_parameters, "rf": 1, "flo": LO_FREQUENCY,
+            "l0_re": 0.0, "l0_im": 0.0, "ai_re": 0.0, "ai_im": 0.0, "aq_re": 0.0, "aq_im": 0.0}
+
+
+def two_tone_drive(low, high):
+    """I = cos w1 t + cos w2 t, Q = sin w1 t + sin w2 t, abb a tone a leg, each leg from 50 ohm."""
+    tones = {"cos": f"(cos(6.283185307*{low:.9g}*time)+cos(6.283185307*{high:.9g}*time))",
+             "sin": f"(sin(6.283185307*{low:.9g}*time)+sin(6.283185307*{high:.9g}*time))"}
+    lines = []
+    for leg, sign, tone in (("bbi_p", "+", "cos"), ("bbi_n", "-", "cos"), ("bbq_p", "+", "sin"), ("bbq_n", "-", "sin")):
+        lines.append(f"b{leg} s{leg} 0 V = 0.2 {sign} abb*{tones[tone]}")
+        lines.append(f"r{leg} s{leg} {leg} 50")
+    return "\n".join(lines) + "\n"
+
+
+def model_two_tone(corner, path_parameters, low=TONE_LOW, high=TONE_HIGH, scales=TWO_TONE_SCALES,
+                   window=TWO_TONE_WINDOW, stem="model_two_tone"):
+    """The model alone with an upper-sideband two-tone; returns each level's available power a
+    tone (dBm, one channel) and its spectrum at rf_out. The window must hold whole periods of
+    both tones and of the LO."""
+    compile_model(corner.folder)
+    body = (model_card("txmodel", model_parameters(path_parameters))
+            + f".param abb={RATED_LEG_V * scales[0]:.6g}\n"
+            + two_tone_drive(low, high)
+            + model_instance("nmodel", "txmodel"))
+    control = ["save v(rf_out)", "set wr_singlescale", "set wr_vecnames"]
+    for index, scale in enumerate(scales):
+        control += [f"alterparam abb={RATED_LEG_V * scale:.6g}", "reset",
+                    f"tran {MODEL_STEP:.3g} {window[1]:.6g} 0 {MODEL_STEP:.3g}",
+                    f"wrdata {stem}_{index} v(rf_out)"]
+    run_deck(corner, stem, body, "\n".join(control))
+
+    inputs, spectra = [], []
+    for index, scale in enumerate(scales):
+        wave = read_wrdata(corner.folder / f"{stem}_{index}")
+        spectra.append(measure_two_tone(wave.time, wave["v(rf_out)"], *window, low=low, high=high,
+                                        interpolation="cubic"))
+        inputs.append(dbm_from_watts(available_power_w(2 * RATED_LEG_V * scale)))
+    return inputs, spectra
+
+
+def main():
+    corner = Corner.from_environment()
+    levels, fit = measure_path(corner)
+    print_path(levels, fit)
+
+    inputs, spectra = model_two_tone(corner, fit.parameters)
+    for value, spectrum in zip(inputs, spectra):
+        print(f"two-tone {value:.2f} dBm a tone: tones {spectrum.low_tone.power_dbm:.3f} and "
+              f"{spectrum.high_tone.power_dbm:.3f} dBm, products {spectrum.low_im3.power_dbm:.3f} and "
+              f"{spectrum.high_im3.power_dbm:.3f} dBm")
+    intercept = fit_two_tone(inputs, spectra)
+    print(f"tone_slope = {intercept.fundamental_slope:.4f}")
+    print(f"im3_slope = {intercept.im3_slope:.4f}")
+    print(f"iip3_dbm = {intercept.iip3_dbm:.3f}")
+    print(f"oip3_dbm = {intercept.oip3_dbm:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -361,3 +361,55 @@ and copies the drawing into each patched copy; a run of its preparation with the
 left out put the drawing in all three copies. The two copies it had left were simulated by hand
 with `signoff sim signoff/upmix.toml function --corner tt`, and all three faults were caught
 (datasheet, "Recorded runs").
+
+## Degeneration fault against a tanh model
+
+The model's first signal path was two tanh laws fitted to the path deck. A tanh's OIP3 is about
+twice its output saturation whatever its input scale, and the triode degeneration sets mostly the
+input scale, so no degeneration slip moved the model's OIP3 past +4 dBm: M2 at 26.5 um gave an
+estimated 9.8 dBm at tt. M2 at 1.06 um, a fifth of its width, made the Gm stage expand (its gain
+rose 3.7 dB over the levels), which no tanh carries, so the fit raised and the `model` bench
+crashed, and a crash is no catch. Each stage is now an odd polynomial, a1 x + a3 x^3 + a5 x^5,
+fitted by linear least squares on its describing function with either sign of a3. The healthy
+design gives 12.51, 11.36 and 12.87 dBm at tt, ss_cold and ff_hot, and the 1.06 um slip 1.46 dBm
+at tt and 1.99 dBm at ff_hot (`signoff sim signoff/upmix.toml model --corner C`, extracted core).
+
+## Faulty Gm stage refused at ss_cold
+
+With the 1.06 um slip at ss_cold the Gm stage's gain rises 3.4 dB up to 5 times rated and then
+falls 0.65 dB, and the fitted quintic turned over at 0.842 V, under the 0.882 V top level. The
+fit refused it, so the fault crashed the bench at that corner. A law that stops rising between
+the two top levels is now clamped where it turns over, and its residuals are taken on the clamped
+law: that stage then fits within 0.35 dB. A turnover below the second-highest level is still
+refused. The healthy Gm stage at ss_cold also turns over, at 0.873 V, and is clamped there.
+
+## Detector window collapsed at ff_hot in model_cal
+
+model_cal first took the detector deck's figures as the block bench computes them, with one LSB
+as 1 mV peak at the tap: a gain saturates where 1 mV^2 of change no longer moves its level by the
+comparator's threshold. At ff_hot the threshold is larger than the level step between 0 and 1 mV,
+so high gain read saturated at 0.27 codes, the model's trials all tied and the search left the
+codes at 32 and 32. One code is 2.4 to 2.7 mV at the tap, so model_cal now takes the threshold
+per code squared at the narrower axis; the window then reads 4.5 to 4.9 codes in high gain at the
+three corners. At ss_cold the same post-processing stopped on its common-mode check, whose burst
+carried 4.70 mV against its 5 mV schedule; model_cal does not read the common-mode figures, and
+rescales the level ladders by the tap carrier the deck measured (about 6 % low at ss_cold).
+
+## Two-tone products leaking from the settling
+
+The transistor two-tone first read its window from 20 to 120 ns, and gave 11.21 dBm at tt with
+an IM3 slope of 3.18. The gain still drifts for tens of ns after the tones start (about 8 ns time
+constant at ss_cold), and the drift leaks into the product bins 10 MHz from the tones. From 40 ns
+tt read 10.64 dBm; the window now opens at 60 ns, after which the products stay within 0.1 dB at
+every corner. Linear resampling onto the measurement grid also made products of its own, about
+-84 dBc, so the two-tone measurement resamples with four-point cubic interpolation, which leaves
+them under -130 dBc.
+
+## Several FSM searches in one d_cosim run
+
+To keep the fsm bench to about a CPU minute, one ngspice run holds up to 16 searches, each with
+its own FSM and model instance. Icarus's d_cosim shim carries at most 32 bits a port, and a single
+72-bit output port hung ngspice, so a batch gets a generated top with one 18-bit port a copy.
+Runs of 24 copies or more crashed ngspice (an allocation of -2 GB, or a segmentation fault), so a
+batch holds 16. Searches run in batches gave the same codes and cal times, within 2 ps, as the
+same searches run alone.
