@@ -22,14 +22,15 @@ MISS_LIST = ROOT / "tests" / "cases" / "fsm_misses.txt"
 NOTE_LINES = 40
 TIME_LIMIT_US = 10.0
 
-# Detector block bench at tt (schematic), in codes: the carrier moves about 2.1 mV peak at the
-# tap a code, high gain saturates at 11.45 mV and low gain at 56.08 mV, the gain step is 14.28 dB
-# and the dead zone 0.68 mV^2 referred to high gain.
-MV_PER_CODE = 2.1
-SAT_HIGH_CODES = 11.45 / MV_PER_CODE
-SAT_LOW_CODES = 56.08 / MV_PER_CODE
-DEAD_ZONE_CODES2 = 0.68 / MV_PER_CODE**2
-GAIN_STEP = 10 ** (14.28 / 10)
+# The detector in codes as model_cal printed it at tt (`signoff sim signoff/upmix.toml model_cal
+# --corner tt`, extracted core): the carrier moves 2.4436 mV peak at the tap a code on the narrower
+# axis, high gain saturates at 4.536 codes and low gain at 22.33, the gain step is 14.331 dB and the
+# dead zone 0.1064 codes^2 referred to high gain.
+MV_PER_CODE = 2.4436
+SAT_HIGH_CODES = 4.536
+SAT_LOW_CODES = 22.33
+DEAD_ZONE_CODES2 = 0.1064
+GAIN_STEP = 10 ** (14.331 / 10)
 
 # A fine comparator for the integer targets: no saturation, and a dead zone of a twentieth of the
 # smallest level step between integer codes. A zero dead zone would leave exact ties to the

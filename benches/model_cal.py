@@ -6,6 +6,7 @@ and the real cal_fsm then searches around the model in ngspice d_cosim from rese
 """
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -23,9 +24,36 @@ DROPPED = (".lib ", ".param vdd=", ".include spice/bias.sp", ".include spice/pre
            ".include spice/balun.sp", ".include spice/detector.sp")
 
 
+# model_cal reads the deck's level ladders, trial b and the held sample's pedestal and droop,
+# all over by 934 ns; the rest of its 1530 ns (the undo trials, the held error at each gain and
+# the common-mode burst) is the block bench's own and is cut, which saves about a third.
+DECK_TRAN = "tran 5p 1530n 0 5p"
+DECK_STOP_NS = 940
+LAST_READ = 'echo "trial_b_input_mv = $&input_b_mv"'
+TIME_MARK = re.compile(r"\b(?:at|to)=([0-9.]+)n\b")
+
+
+def shorten(control):
+    """The control block up to the last figure that model_cal reads, run to DECK_STOP_NS."""
+    if control.count(DECK_TRAN) != 1 or LAST_READ not in control:
+        raise RunError(f"{DETECTOR_DECK} no longer has the transient and trial b that model_cal cuts at")
+    control = control[:control.index(LAST_READ) + len(LAST_READ)]
+    kept, dropped = [], set()
+    for line in control.replace(DECK_TRAN, f"tran 5p {DECK_STOP_NS}n 0 5p").splitlines():
+        words = set(re.findall(r"[A-Za-z_]\w*", line))
+        if any(float(mark) > DECK_STOP_NS for mark in TIME_MARK.findall(line)) or words & dropped:
+            # a measurement past the stop, or a line that reads one: drop it and what it defines
+            defined = re.match(r"\s*(?:meas\s+tran|let)\s+(\w+)", line)
+            if defined:
+                dropped.add(defined.group(1))
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
 def detector_deck():
-    """The detector block deck split into its circuit and its control block, without its own
-    models, cells and supply, which the corner's header and netlist give."""
+    """The detector block deck split into its circuit and its shortened control block, without
+    its own models, cells and supply, which the corner's header and netlist give."""
     lines = DETECTOR_DECK.read_text().splitlines()[1:]
     kept = [line.replace(".include spice/", f".include {ROOT}/spice/") for line in lines
             if not line.lower().startswith(DROPPED)]
@@ -35,7 +63,7 @@ def detector_deck():
         control, _ = rest.split("\n.endc", 1)
     except ValueError:
         raise RunError(f"{DETECTOR_DECK} has no .control block") from None
-    return body + "\n", control
+    return body + "\n", shorten(control)
 
 
 def detector_figures(corner, per_code_mv):

@@ -284,7 +284,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - A short whole-circuit two-tone bench near 60 and 70 MHz at each corner, and a row of the
        project's own holding the model's OIP3 within 2 dB of it.
      - twotone bench
-     - see the README's results
+     - built; 1.85 and 1.71 dB at tt and ff_hot, unmet at ss_cold with 2.16 dB (twotone bench,
+       model and extracted core; Design failures, "Model IM3 above the transistors' at ss_cold")
    * - 28
      - The detector's window is to be counted in trim codes, but the detector bench holds no leak
        path, so the carrier per code would be a typed tt number again.
@@ -292,7 +293,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - model_cal holds both the leak decks and the detector deck at the same corner and prints the
        window in codes.
      - model_cal at every corner
-     - built; the window misses (4.55 and 22.3 codes at tt against 10 and 50)
+     - built; the window misses: 4.54 and 22.33 codes at tt, 7.44 and 33.35 at ss_cold, 4.74 and
+       23.69 at ff_hot, against 10 and 50 (model_cal at the three corners, extracted core)
    * - 29
      - The fsm bench's behavioural detector saturates at 10 and 50 codes with a 7 dB step, while
        the circuit saturates at about 5.5 and 26.7 codes with a 14.2 dB step, so nulls far out on
@@ -301,7 +303,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The fsm bench runs the FSM around the model's detector, with the circuit's figures in
        codes, and keeps the cases the window does not reach as listed misses.
      - fsm bench
-     - fixed in the bench: 0 failures and 35 listed misses over 245 cases
+     - fixed in the bench: 0 failures and 48 listed misses over 245 cases, with model_cal's tt
+       figures in codes (`python3 benches/fsm_bench.py`)
    * - 30
      - With OIP3, calibration time and gain agreement on one model bench, a fault aimed at OIP3
        reruns the whole-circuit and calibration decks at three corners.
@@ -316,7 +319,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The slip patches layout/mixer_core.py and spice/mixer_core.sp alike and its fault entry
        rebuilds the drawing.
      - the degeneration fault
-     - see Design failures, "Degeneration fault against a tanh model"
+     - fixed: the slip reads 1.46, -1.28 and 1.99 dBm at tt, ss_cold and ff_hot against the +4 dBm
+       row (model bench in a patched copy, extracted core; Design failures, "Degeneration fault
+       against a tanh model" and "Faulty Gm stage refused at ss_cold")
    * - 32
      - The trim DAC's replica copies the Gm cell by hand and no row holds the trim range, which is
        26.2 mV at the lowest ss_cold sample against 28 mV.
@@ -331,4 +336,5 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The two-tone bench runs at 2.5 ps or less, and decks whose figures are compared run at the
        same step.
      - twotone bench; model_gain
-     - see the README's results
+     - fixed: the twotone bench steps at 2.5 ps, and model_gain runs the model and the whole
+       circuit at the gain bench's 10 ps (0.50, 0.88 and 0.14 dB apart at tt, ss_cold and ff_hot)

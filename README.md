@@ -48,7 +48,7 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 42.95 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.36 dBc (final codes 23 and 45, the model's) | ff_hot | extracted core | `... function --corner ff_hot` |
 | Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | extracted core | `... function --corner CORNER` |
-| FSM self-checking bench | 0 failures | 0 failures (4538 cases) | none | logic | `... fsm` |
+| FSM self-checking bench, searches around the model's detector with model_cal's tt figures in codes | 0 failures | 0 failures over 245 cases, 48 listed misses (nulls beyond the detector's window, tests/cases/fsm_misses.txt) | none | logic and model | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
 | Detector dead zone (own row) | at most 1 LSB squared | 0.68 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
@@ -58,7 +58,11 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.542 (tt), 0.485 (ss_cold), 0.582 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
 | Mixer core DRC, LVS, extraction, planted LVS fault | clean, match, caught | SIGNOFF PASS, 1419 um2 | none | extracted | `make layout && signoff run signoff/mixer_core.toml` |
 | Output return loss (stretch) | better than -10 dB | unmet: -7.99 dB (tt), -6.17 dB (ss_cold), -9.19 dB (ff_hot) | all three | extracted core | `bash .ci/run` (signoff run, clean clone) |
-| OIP3, calibration time, model against transistors | see the specification | not built: no Verilog-A model yet | | | |
+| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 12.51 dBm (tt), 11.36 dBm (ss_cold), 12.87 dBm (ff_hot) | all three | model (parameters from the path deck on the extracted core) | `... model --corner CORNER` |
+| Calibration time, reset release to cal_done at 25 MHz | at most 10 us | 7.91 us (tt), 7.83 us (ss_cold), 8.15 us (ff_hot) | all three | model with the FSM in d_cosim | `... model_cal --corner CORNER` |
+| Model gain against the transistors' | at most 1 dB | 0.50 dB (tt: 8.27 against 8.77 dB), 0.88 dB (ss_cold: 5.54 against 6.42 dB), 0.14 dB (ff_hot: 6.87 against 7.00 dB) | all three | model and extracted core | `... model_gain --corner CORNER` |
+| Model OIP3 against the transistors' two-tone near 60 and 70 MHz (own row) | at most 2 dB | 1.85 dB (tt: 12.44 against 10.59 dBm), unmet 2.16 dB (ss_cold: 11.19 against 9.03 dBm), 1.71 dB (ff_hot: 12.83 against 11.12 dBm) | all three | model and extracted core | `... twotone --corner CORNER` |
+| Detector window in trim codes, high and low gain (printed) | plan: 10 and 50 codes | 4.54 and 22.33 (tt), 7.44 and 33.35 (ss_cold), 4.74 and 23.69 (ff_hot); gain step 14.33, 13.45, 14.66 dB; dead zone 0.106, 0.273, 0.172 codes squared | all three | detector deck and leak decks, extracted core | `... model_cal --corner CORNER` |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
 Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
@@ -66,7 +70,8 @@ on the top-level nets), extracted (a drawn and extracted layout), extracted core
 with the mixer core's C extraction and every other block's schematic) or model (the Verilog-A
 model). The mixer core is drawn (layout/mixer_core.py, picture in doc/mixer_core.png); signoff
 extracts it, and every whole-circuit bench simulates that extraction. The detector and start-up
-benches hold no mixer core. No Verilog-A model exists yet. The rows still open are listed, each
+benches hold no mixer core. The model's parameters come from short block decks that each model
+bench runs at its own corner on the extracted core, never from typed numbers. The rows still open are listed, each
 with its reason, in signoff/pending, which CI prints.
 
 ## Tools
@@ -145,7 +150,7 @@ both detector gains, so every trial would be undone and the codes would stay at 
 | spice/ | one block a file: mixer_core, iq_mixer, trim_dac, preamp, balun, bias, detector, inductor, tx_top |
 | rtl/ | cal_fsm.sv |
 | model/ | upmix_tx.va, the Verilog-A model of the transmitter (gain, compression, leakage against the trim codes, detector), compiled with OpenVAF |
-| benches/ | ngspice decks and their Python post-processing, the cal and function command benches, and benches/fsm/ for the FSM's Icarus benches, replay and d_cosim wrapper |
+| benches/ | ngspice decks and their Python post-processing, the command benches (cal, function, model, model_gain, model_cal, twotone, fsm), and benches/fsm/ for the FSM search in d_cosim around the model, the resume wrapper and the Icarus reset test |
 | upmix/ | measurements: waveform reading, coherent tone power, gain, P1dB, carrier suppression, sideband rejection, equivalent offset, two-tone fit, return loss, leakage fit |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |

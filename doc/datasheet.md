@@ -10,7 +10,8 @@ Every figure below names the command that made it and says what it simulated. Th
 drawn, and every whole-circuit bench simulates its C extraction with the other blocks' schematics
 (transistors with the kit's junction areas, and estimated wire loads on the top-level nets); this
 is written "extracted core". The detector and start-up benches hold no mixer core and are
-schematic. There is no Verilog-A model yet.
+schematic. Figures written "model" come from the Verilog-A model (model/upmix_tx.va), whose
+parameters each model bench fits from short block decks on the extracted core at its own corner.
 
 ## Signal path
 
@@ -33,6 +34,24 @@ ss_cold and ff_hot (gain bench, extracted core), where the constant-gm current a
 at ss_cold. The
 cascodes are there for stability: without them the two tuned stages oscillated near 7.4 GHz. A
 lumped lattice balun (3.03 nH, 0.30 pF) turns the 200 ohm differential drain load into 50 ohm.
+
+## Model
+
+model/upmix_tx.va carries, in continuous time, each channel's Gm stage and mixer load as an odd
+polynomial a1 x + a3 x^3 + a5 x^5 of the baseband, the preamplifier as another on the RF waveform,
+the balun as a ratio, the carrier leakage as a phasor per channel with its slope per trim code and
+each DAC bit's error, and the detector with its gain step, dead zone and both saturation levels.
+Each bench that runs it fits its laws from the path deck (the signal path with its code buffers
+and wire loads, no detector, five drive levels at 50 MHz) and its leakage from three leak runs of
+the whole circuit, at the same corner. The clocking and decisions are the real FSM in d_cosim.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Source, run |
+|---|---|---|---|---|---|
+| OIP3, tones at 6 and 7 MHz | 12.51 dBm | 11.36 dBm | 12.87 dBm | at least +4 dBm | model; `signoff sim signoff/upmix.toml model --corner CORNER` |
+| Gain against the transistors' | 0.50 dB | 0.88 dB | 0.14 dB | at most 1 dB | model and extracted core; `... model_gain --corner CORNER` |
+| OIP3 against the transistors' two-tone near 60 and 70 MHz | 1.85 dB | 2.16 dB (unmet) | 1.71 dB | at most 2 dB | model and extracted core; `... twotone --corner CORNER` |
+| Transistors' OIP3 near 60 and 70 MHz | 10.59 dBm | 9.03 dBm | 11.12 dBm | printed | extracted core; `... twotone --corner CORNER` |
+| Calibration time from reset release | 7.91 us | 7.83 us | 8.15 us | at most 10 us | model with the FSM in d_cosim; `... model_cal --corner CORNER` |
 
 ## Calibration
 
@@ -58,6 +77,9 @@ common mode is rejected only by the two RF stages (8.7 dB at tt). The FSM keeps 
 trial only when both strobes say lower, so the comparator's offset, a tie or a saturated pair of
 levels always undoes a trial. It searches I, Q, I, Q with halving steps of 16 down to 1, trying
 both directions at each step, in low gain on the first pass and high gain on the second.
+The cal bench measures each sample's leakage on the transistors at three code pairs, and the
+real FSM searches around the model carrying it in ngspice d_cosim; the sample is then run at the
+codes found. The model's detector there takes the detector bench's tt figures, not the sample's.
 
 From reset release until cal_done the LO and the baseband source must be on, with the source at
 its normal common mode and DC offset but no signal.
@@ -150,9 +172,10 @@ Each bench's wall time at each corner, one ngspice thread a run, is tabled in th
 
 ## Not done yet
 
-The open items and their reasons are in signoff/pending. In short: the Verilog-A model and its
-rows do not exist, the FSM has not been through the OpenROAD flow, the Gm stage's tails and M1
-still lack headroom at the -4 dBm input at ss_cold and ff_hot (the P1dB row itself is met), the
-cal samples' gain spreads more than the plus or minus 0.5 dB aimed at, the detector's window is
-not yet counted in trim codes at every corner, its square law adds both sides, and CI takes longer
-than 45 minutes on 8 cores.
+The open items and their reasons are in signoff/pending. In short: the FSM has not been through
+the OpenROAD flow; the model's OIP3 is 2.16 dB above the transistors' two-tone at ss_cold against
+the 2 dB held to; the cal and function benches give the model the detector's tt figures rather
+than those of the sample under test; the detector's window is 4.5 to 7.4 codes in high gain and
+22 to 33 codes in low gain against the plan's 10 and 50, and its square law adds both sides; the
+Gm stage's tails and M1 still lack headroom at the -4 dBm input at ss_cold and ff_hot (the P1dB
+row itself is met); and the cal samples' gain spreads more than the plus or minus 0.5 dB aimed at.

@@ -381,7 +381,11 @@ falls 0.65 dB, and the fitted quintic turned over at 0.842 V, under the 0.882 V 
 fit refused it, so the fault crashed the bench at that corner. A law that stops rising between
 the two top levels is now clamped where it turns over, and its residuals are taken on the clamped
 law: that stage then fits within 0.35 dB. A turnover below the second-highest level is still
-refused. The healthy Gm stage at ss_cold also turns over, at 0.873 V, and is clamped there.
+refused. With the clamp the slip reads 1.46, -1.28 and 1.99 dBm at tt, ss_cold and ff_hot,
+each under the +4 dBm row, and the healthy design 12.51, 11.36 and 12.87 dBm (`signoff sim
+signoff/upmix.toml model --corner tt,ss_cold,ff_hot`, extracted core, in a copy with the fault's
+patch and in the project). The healthy Gm stage at ss_cold also turns over, at 0.873 V, and is
+clamped there; that is above the two-tone's levels, so its OIP3 is the same as before the clamp.
 
 ## Detector window collapsed at ff_hot in model_cal
 
@@ -413,3 +417,26 @@ its own FSM and model instance. Icarus's d_cosim shim carries at most 32 bits a 
 Runs of 24 copies or more crashed ngspice (an allocation of -2 GB, or a segmentation fault), so a
 batch holds 16. Searches run in batches gave the same codes and cal times, within 2 ps, as the
 same searches run alone.
+
+## Model IM3 above the transistors' at ss_cold
+
+The twotone bench (`signoff sim signoff/upmix.toml twotone --corner tt,ss_cold,ff_hot`, model and
+extracted core) reads the model's OIP3 at 12.44, 11.19 and 12.83 dBm against the transistors'
+10.59, 9.03 and 11.12 dBm, 1.85, 2.16 and 1.71 dB apart, so model_im3_agreement (2 dB) misses at
+ss_cold. Three laws were tried on the same path runs:
+
+| Attempt | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| tanh per stage | 1.19 dB | 0.65 dB | 1.36 dB | model bench with the tanh law, earlier runs |
+| odd quintic per stage, all five levels (the model now) | 1.85 dB | 2.16 dB | 1.71 dB | twotone bench |
+| odd cubic per stage, the three lowest levels | 1.78 dB | 2.68 dB | 1.48 dB | the laws evaluated in Python on the twotone bench's path runs |
+
+The tanh law meets the row but carries no degeneration slip (above). The cause was found with one
+extra run at ss_cold: the transistor two-tone at 25 mV a tone a leg with the mixer load and the
+tap saved. The products read -64.4 and -65.6 dBc at the mixer load against the model's -66.6 dBc,
+but -54.9 and -55.3 dBc at the tap against -61.9 dBc: the preamplifier makes about 7 dB more
+third-order product under a two-tone than its law fitted on a single constant-envelope tone gives.
+A bias that follows a constant envelope, and so offsets part of the compression, but not a 10 MHz
+beat would do this; that explanation was not tested by a run of its own. A memoryless law fitted
+on one tone cannot carry such a difference; the model would need a state that follows the
+envelope, which is not built. The row stays in signoff/pending with these figures.
