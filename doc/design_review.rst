@@ -53,7 +53,7 @@ Status says what has been run on this design so far.
      - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
      - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
-       LSB spreads with corner") the cal bench prints 0.82 to 0.97 mV at ss_cold, 1.06 to 1.14
+       LSB spreads with corner") the cal bench prints 0.82 to 0.98 mV at ss_cold, 1.06 to 1.14
        mV at tt and 1.27 to 1.41 mV at ff_hot, and at least 42.8 dBc after trim at ff_hot
        (extracted core)
    * - 5
@@ -95,8 +95,8 @@ Status says what has been run on this design so far.
      - serious
      - The model's detector carries the dead zone, gain step and saturation of the same sample.
      - cal bench
-     - open: the cal bench uses the detector block bench's figures at tt until the Verilog-A model
-       exists (see signoff/pending)
+     - open: the cal bench runs the FSM around the Verilog-A model's detector, but with the
+       detector block bench's figures at tt, not the sample's own (cal_detector in signoff/pending)
    * - 10
      - At ff_hot the compression sweep swings the stage 2 drains far above vdd.
      - minor
@@ -168,15 +168,17 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - Measured rates in the plan, a CPU table per bench in the README, block benches through the
        next stage's copy, faults aimed at short decks.
      - README's table; CI wall time
-     - open: the README tables each bench's wall time at each corner run; the function bench
-       takes 45 to 55 minutes a corner, and CI's sign-off runs took 101 min 49 s on a clean
-       clone
+     - open: in the clean-clone CI of 2026-12-24 the sign-off runs add up to 630 CPU minutes and
+       .ci/run took 97 min 1 s; the function bench takes 72 to 74 minutes a corner there (README,
+       "Run times"; cpu_budget in signoff/pending)
    * - 16
      - A model gain fitted to the whole-circuit gain deck agrees with it by construction.
      - serious
      - The model's gain is assembled from block decks and compared with the extracted core.
      - model bench; degeneration fault
-     - open: no model yet
+     - met: the model's gain, assembled from the path deck, lies 0.50, 0.88 and 0.14 dB from
+       the whole-circuit gain deck's at tt, ss_cold and ff_hot (model_gain bench, model and
+       extracted core, CI of 2026-12-24)
    * - 17
      - The detector bench's comparator offset and level limit are tt numbers typed into its
        post-processing.
@@ -262,7 +264,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        replaced by the reset-code leak run's own carrier, which cut a sample from 9.5 to 5.1 CPU
        minutes.
      - CI wall time in the README
-     - see the README's run-time table
+     - open: the function runs start first; the cal bench takes 8.4 to 10.1 CPU minutes a
+       sample in the clean-clone CI of 2026-12-24, whose .ci/run took 97 min 1 s and 644 CPU
+       minutes (README, "Run times"; cpu_budget in signoff/pending)
    * - 25
      - At fast transistors with wcs passives the gain is 2.1 dB and the OP1dB -4.6 dBm, because
        stage 2's reference falls as rppd rises while the tanks' loads rise with it.

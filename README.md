@@ -38,9 +38,9 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Upper sideband over image | at least 28 dB | 80.9 dB (tt), 61.4 dB (ss_cold), 64.7 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
 | Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.23 to 48.49 dBc (tt), 42.99 to 48.91 dBc (ss_cold), 42.81 to 51.33 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | unmet: lowest 42.23 (tt), 42.99 (ss_cold), 42.81 dBc (ff_hot), two samples under at each corner | all three | extracted core | `... cal --corner CORNER` |
-| Carrier suppression before trim (codes 32, 32) | printed | 17.72 to 28.02 dBc (tt), 17.09 to 29.67 dBc (ss_cold), 18.20 to 30.06 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Equivalent offset before and after trim | printed | 5.00 to 16.38 mV before, 0.47 to 0.98 mV after (tt); 4.14 to 17.62 and 0.45 to 0.89 mV (ss_cold); 3.96 to 15.51 and 0.34 to 0.91 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Trim LSB, I and Q | printed | 1.06 to 1.14 mV (tt), 0.82 to 0.97 mV (ss_cold), 1.27 to 1.41 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression before trim (codes 32, 32) | printed | 17.61 to 28.09 dBc (tt), 16.85 to 29.59 dBc (ss_cold), 18.32 to 30.27 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Equivalent offset before and after trim | printed | 4.97 to 16.59 mV before, 0.47 to 0.98 mV after (tt); 4.18 to 18.10 and 0.45 to 0.89 mV (ss_cold); 3.86 to 15.29 and 0.34 to 0.91 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Trim LSB, I and Q | printed | 1.06 to 1.14 mV (tt), 0.82 to 0.98 mV (ss_cold), 1.27 to 1.41 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Sideband rejection, 5 mismatch samples | at least 28 dB | 49.55 to 64.38 dB (tt), 47.76 to 65.84 dB (ss_cold), 48.19 to 61.38 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Supply current, detector disabled | at most 26 mA | 23.87 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
@@ -101,29 +101,36 @@ sign-off is `make signoff`. CI is `bash .ci/run`. `make plots` remakes the datas
 
 ## Run times
 
-Wall time of one run of each bench on the 8-core machine, one ngspice thread a run, so each is
-also the run's CPU minutes; up to eight runs shared the machine. Measured on the present design
-with `signoff sim signoff/upmix.toml BENCH --corner CORNER` (extracted core).
+Wall time of each run in the clean-clone CI of 2026-12-24 (`bash .ci/run` with an empty HOME, 8
+cores, eight runs at a time, one ngspice thread a run), so each is also the run's CPU minutes
+under full load, read from the run folders' file times. Extracted core wherever a bench holds the
+mixer core.
 
-| Bench | Corner | Wall time (CPU minutes) |
+| Bench | Runs | CPU minutes |
 |---|---|---|
-| function | tt, ss_cold, ff_hot | 45.5, 46.4 and 44.8 min (1.2 us of the whole circuit at reltol 1e-3) |
-| cal | tt, ss_cold | 19.4 and 19.0 min for five mismatch samples, three at a time: about 9.5 CPU minutes a sample, 48 a corner |
-| gain | tt, ss_cold, ff_hot | 10.4, 12.8 and 11.0 min |
-| detector | tt | 12.0 min |
-| stability | ss_cold, ff_hot | 4.9 and 4.9 min (four 60 ns runs of the whole circuit) |
-| current, startup, s22 | tt | 1.1 min for the three |
-| mixer_core.toml (DRC, LVS, pex, gm, LVS fault) | all three | 15 s in all |
-| fsm | none | under 1 min |
+| function | tt, ss_cold, ff_hot | 72.2, 73.9, 71.9 (1.2 us of the whole circuit at reltol 1e-3): 218 |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 8.4 to 10.1 a sample: 138 |
+| twotone | tt, ss_cold, ff_hot | 24.1, 24.5, 23.7 (whole circuit at 2.5 ps, and the model): 72 |
+| gain | tt, ss_cold, ff_hot | 18.4, 21.9, 18.1: 58 |
+| model_cal | tt, ss_cold, ff_hot | 13.0, 14.5, 13.0 (leak decks, comparator-path deck, FSM around the model): 41 |
+| model_gain | tt, ss_cold, ff_hot | 13.0, 14.4, 12.2 (path deck, whole-circuit gain deck, model): 40 |
+| stability | tt, ss_cold, ff_hot | 7.4, 8.5, 8.2: 24 |
+| model | tt, ss_cold, ff_hot | 6.5, 7.3, 7.3 (path deck, model two-tone): 21 |
+| detector | tt | 14.6 |
+| current, startup, s22, fsm | | 3.8 for all |
+| planted faults (startup, degeneration, FSM) | | 522 s of wall time in all |
 
-The sign-off runs of CI add up to about 345 CPU minutes (three function corners 137, fifteen cal
-samples about 143, three gain corners 34, the rest about 30), against the 360 that 8 cores give in
-45 minutes; the longest single run, the function bench at ss_cold, takes 46 minutes by itself.
-`bash .ci/run` on a clean clone with an empty HOME passed and spent 101 min 49 s in its sign-off
-runs (467 CPU minutes in all, with its unit tests and layout); for its first hour it shared the
-machine with three runs of `make crossings` and later with three comparator fault runs. signoff
-started the three function runs about 40 minutes in, after the cal and gain runs, so they, at 46
-to 55 minutes each, set the end.
+The sign-off runs add up to 630 CPU minutes against the 360 aimed at, and `bash .ci/run` took
+97 min 1 s of wall time (644 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+60 minutes aimed at; both are open in signoff/pending (cpu_budget). The three function runs, started
+first, ended 72 to 74 minutes in; the twotone runs, started 63 minutes in behind the cal, model
+and gain runs, ended the spec check at 88 minutes, and the planted faults took 9 more. Alone on
+the machine, the model bench at tt took 4.8 min (`signoff sim signoff/upmix.toml model --corner
+tt`, 285 s of user time) against 6.5 min in CI, so a run is about 1.35 times slower with eight
+sharing the machine. The function corners took about 1.6 times the 45 minutes of the earlier
+record, which also had up to eight runs sharing the machine; the cause of that difference was not
+measured.
+`signoff sim signoff/upmix.toml BENCH --corner CORNER` runs one of these by itself.
 
 ## Ports of tx_top
 

@@ -440,3 +440,13 @@ A bias that follows a constant envelope, and so offsets part of the compression,
 beat would do this; that explanation was not tested by a run of its own. A memoryless law fitted
 on one tone cannot carry such a difference; the model would need a state that follows the
 envelope, which is not built. The row stays in signoff/pending with these figures.
+
+## CI over its time
+
+The clean-clone CI of 2026-12-24 (`bash .ci/run`, empty HOME, 8 cores) passed but took 97 min 1 s
+of wall time and 644 CPU minutes, against the plan's 60 minutes and 360. Its run table was
+estimated from single runs with the machine idle or lightly loaded; with eight runs at a time the
+model bench at tt took 6.5 min against 4.8 min alone, and the function corners took 72 to 74 min
+against the 45 of the earlier record. After the cal bench's cut (its before-trim carrier taken from
+the leak run) a sample still takes 8.4 to 10.1 CPU minutes at this load. The README's run
+table now gives the CI's own times, and the miss stays in signoff/pending as cpu_budget.
