@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
-from benches.txrun import Corner, compile_model, model_card, run_deck  # noqa: E402
+from benches.txrun import ROOT, Corner, compile_model, model_card, run_deck  # noqa: E402
 from upmix.linearity import TONE_HIGH, TONE_LOW, fit_two_tone, measure_two_tone  # noqa: E402
 from upmix.spectrum import dbm_from_watts  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, available_power_w  # noqa: E402
@@ -17,6 +17,8 @@ from upmix.waveform import read_wrdata  # noqa: E402
 TWO_TONE_SCALES = (0.125, 0.177, 0.25)
 TWO_TONE_WINDOW = (0.0, 1e-6)
 MODEL_STEP = 2.5e-12
+# the tones' turn-on ramp in twotone_drive.inc
+RAMP = 2e-9
 
 
 def model_instance(name, card):
@@ -30,15 +32,9 @@ def model_parameters(path_parameters):
             "l0_re": 0.0, "l0_im": 0.0, "ai_re": 0.0, "ai_im": 0.0, "aq_re": 0.0, "aq_im": 0.0}
 
 
-def two_tone_drive(low, high):
-    """I = cos w1 t + cos w2 t, Q = sin w1 t + sin w2 t, abb a tone a leg, each leg from 50 ohm."""
-    tones = {"cos": f"(cos(6.283185307*{low:.9g}*time)+cos(6.283185307*{high:.9g}*time))",
-             "sin": f"(sin(6.283185307*{low:.9g}*time)+sin(6.283185307*{high:.9g}*time))"}
-    lines = []
-    for leg, sign, tone in (("bbi_p", "+", "cos"), ("bbi_n", "-", "cos"), ("bbq_p", "+", "sin"), ("bbq_n", "-", "sin")):
-        lines.append(f"b{leg} s{leg} 0 V = 0.2 {sign} abb*{tones[tone]}")
-        lines.append(f"r{leg} s{leg} {leg} 50")
-    return "\n".join(lines) + "\n"
+def tone_input_dbm(level):
+    """Available power of one tone of peak level a leg on one channel, from 50 ohm a leg."""
+    return dbm_from_watts(available_power_w(2 * level))
 
 
 def model_two_tone(corner, path_parameters, low=TONE_LOW, high=TONE_HIGH, scales=TWO_TONE_SCALES,
@@ -47,13 +43,16 @@ def model_two_tone(corner, path_parameters, low=TONE_LOW, high=TONE_HIGH, scales
     tone (dBm, one channel) and its spectrum at rf_out. The window must hold whole periods of
     both tones and of the LO."""
     compile_model(corner.folder)
+    # the transistor two-tone's drive; its LO pins are left open, since the model makes its own LO.
+    # The tones' 2 ns ramp ends at time zero: the model has no operating point to settle.
+    drive = dict(atone=RATED_LEG_V * scales[0], f1=low, f2=high, tbb=-RAMP, alo=0, flo=LO_FREQUENCY)
     body = (model_card("txmodel", model_parameters(path_parameters))
-            + f".param abb={RATED_LEG_V * scales[0]:.6g}\n"
-            + two_tone_drive(low, high)
+            + ".param " + " ".join(f"{key}={value:.9g}" for key, value in drive.items()) + "\n"
+            + f".include {ROOT}/benches/twotone_drive.inc\n"
             + model_instance("nmodel", "txmodel"))
     control = ["save v(rf_out)", "set wr_singlescale", "set wr_vecnames"]
     for index, scale in enumerate(scales):
-        control += [f"alterparam abb={RATED_LEG_V * scale:.6g}", "reset",
+        control += [f"alterparam atone={RATED_LEG_V * scale:.6g}", "reset",
                     f"tran {MODEL_STEP:.3g} {window[1]:.6g} 0 {MODEL_STEP:.3g}",
                     f"wrdata {stem}_{index} v(rf_out)"]
     run_deck(corner, stem, body, "\n".join(control))
@@ -63,7 +62,7 @@ def model_two_tone(corner, path_parameters, low=TONE_LOW, high=TONE_HIGH, scales
         wave = read_wrdata(corner.folder / f"{stem}_{index}")
         spectra.append(measure_two_tone(wave.time, wave["v(rf_out)"], *window, low=low, high=high,
                                         interpolation="cubic"))
-        inputs.append(dbm_from_watts(available_power_w(2 * RATED_LEG_V * scale)))
+        inputs.append(tone_input_dbm(RATED_LEG_V * scale))
     return inputs, spectra
 
 

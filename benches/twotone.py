@@ -6,13 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.model_oip3 import model_two_tone  # noqa: E402
+from benches.model_oip3 import model_two_tone, tone_input_dbm  # noqa: E402
 from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
 from benches.txrun import Corner, RunError, run_deck, transmitter  # noqa: E402
 from upmix.modelfit import FitError  # noqa: E402
 from upmix.linearity import fit_two_tone, measure_two_tone  # noqa: E402
-from upmix.spectrum import dbm_from_watts  # noqa: E402
-from upmix.transmit import LO_FREQUENCY, available_power_w  # noqa: E402
+from upmix.transmit import LO_FREQUENCY  # noqa: E402
 from upmix.waveform import MeasurementError, read_wrdata  # noqa: E402
 
 TONE_LOW = 60e6
@@ -30,11 +29,6 @@ WINDOW = (60e-9, 160e-9)
 # two-tone envelope, so the transistor run steps at 2.5 ps at most. Halving it to 1.25 ps moved
 # the intercept by less than 0.1 dB at tt.
 MAX_STEP = "2.5p"
-
-
-def input_dbm(level):
-    """Available power of one tone on one channel, from 50 ohm a leg."""
-    return dbm_from_watts(available_power_w(2 * level))
 
 
 def transistor_two_tone(corner):
@@ -58,7 +52,7 @@ def two_tone_fit(folder, stem):
         wave = read_wrdata(Path(folder) / f"{stem}_{index}")
         spectrum = measure_two_tone(wave.time, wave["v(rf_out)"], *WINDOW, low=TONE_LOW, high=TONE_HIGH,
                                     interpolation="cubic")
-        inputs.append(input_dbm(level))
+        inputs.append(tone_input_dbm(level))
         spectra.append(spectrum)
         print(f"input_{index}_dbm = {inputs[-1]:.3f}")
         print(f"tone_low_{index}_dbm = {spectrum.low_tone.power_dbm:.3f}")
