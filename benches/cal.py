@@ -13,14 +13,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.fsm.model_search import find_codes  # noqa: E402
-from benches.txrun import Corner, run_deck, transmitter  # noqa: E402
+from benches.txrun import RF_OPTIONS, RF_STEP, Corner, run_deck, transmitter  # noqa: E402
 from upmix.benchlog import printed_value  # noqa: E402
 from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, equivalent_offset_mv, measure_transmit  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
 
-# detector block bench at tt (schematic), in the model's units: 1 mV peak at the tap is its LSB
-DETECTOR_TT = {"gain_step": 10 ** (14.28 / 10), "dead_zone": 0.68, "offset": 0.0, "sat_low": 56.08, "sat_high": 11.45}
+# detector block bench at tt (schematic, `signoff sim signoff/upmix.toml detector --corner tt`,
+# trapezoidal integration), in the model's units: 1 mV peak at the tap is its LSB
+DETECTOR_TT = {"gain_step": 10 ** (14.626 / 10), "dead_zone": 0.619, "offset": 0.0, "sat_low": 55.01, "sat_high": 10.78}
 
 LEAKAGE_CODES = [(32, 32), (40, 32), (32, 40)]
 LEAKAGE_WINDOW = (6e-9, 6e-9 + 30 / LO_FREQUENCY)
@@ -57,9 +58,9 @@ def measure_leakage(corner, netlist, codes, stem):
     control += ["save v(xdut.drv_p) v(xdut.drv_n) v(rf_out)", "set wr_singlescale", "set wr_vecnames"]
     for code_i, code_q in codes:
         control += [f"alterparam code_i={code_i}", f"alterparam code_q={code_q}", "reset",
-                    f"tran 10p {LEAKAGE_WINDOW[1] * 1e9 + 0.1:.3f}n 0 10p",
+                    f"tran {RF_STEP} {LEAKAGE_WINDOW[1] * 1e9 + 0.1:.3f}n 0 {RF_STEP}",
                     f"wrdata {stem}_{code_i}_{code_q} v(xdut.drv_p) v(xdut.drv_n) v(rf_out)"]
-    log_text = run_deck(corner, stem, netlist, "\n".join(control))
+    log_text = run_deck(corner, stem, netlist, "\n".join(control), options=RF_OPTIONS)
     phasors, outputs = [], []
     for code_i, code_q in codes:
         wave = read_wrdata(corner.folder / f"{stem}_{code_i}_{code_q}")
@@ -94,9 +95,9 @@ def transmit(corner, netlist, code_i, code_q, stem):
     control = ["save v(rf_out) v(xdut.drv_p) v(xdut.drv_n)", "set wr_singlescale", "set wr_vecnames",
                "alterparam abb=0.063", "alterparam det_en=0",
                f"alterparam code_i={code_i}", f"alterparam code_q={code_q}", "reset",
-               f"tran 10p {TRANSMIT_WINDOW[1] * 1e9:.0f}n 0 10p",
+               f"tran {RF_STEP} {TRANSMIT_WINDOW[1] * 1e9:.0f}n 0 {RF_STEP}",
                f"wrdata {stem} v(rf_out) v(xdut.drv_p) v(xdut.drv_n)"]
-    run_deck(corner, stem, netlist, "\n".join(control))
+    run_deck(corner, stem, netlist, "\n".join(control), options=RF_OPTIONS)
     wave = read_wrdata(corner.folder / stem)
     spectrum = measure_transmit(wave.time, wave["v(rf_out)"], *TRANSMIT_WINDOW)
     tap = measure_transmit(wave.time, wave.differential("v(xdut.drv_p)", "v(xdut.drv_n)"), *TRANSMIT_WINDOW)

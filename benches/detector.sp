@@ -1,4 +1,7 @@
 * ensign-upmix LO-leakage detector, block bench
+* Trapezoidal at reltol 1e-3, as the whole-circuit decks (benches/txrun.py), with the 5 ps step
+* ceiling below.
+.option method=trap reltol=1e-3
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -169,8 +172,7 @@ alterparam drive=$drive_value
 alterparam cm_drive=$cm_drive_value
 reset
 save i(vpin) v(xdut.live) v(xdut.held) v(xdut.follow) v(xdut.live_in) v(cmp_lower) v(drv_p) v(drv_n)
-* The 5 ps step ceiling, since gear at 10 ps damps the carrier's power by a third. Even at
-* 5 ps the preamp's tuned stages leave the tap about 3 % below the ac gain (tap_5mv_mv).
+* The 5 ps step ceiling, since gear at 10 ps damped the carrier's power by a third.
 tran 5p 1530n 0 5p
 meas tran pin_en avg i(vpin) from=0 to=1425n
 let idd_en = 1e3*pin_en

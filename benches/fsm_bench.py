@@ -25,7 +25,10 @@ TIME_LIMIT_US = 10.0
 # The detector in codes as model_cal printed it at tt (`signoff sim signoff/upmix.toml model_cal
 # --corner tt`, extracted core): the carrier moves 2.4436 mV peak at the tap a code on the narrower
 # axis, high gain saturates at 4.536 codes and low gain at 22.33, the gain step is 14.331 dB and the
-# dead zone 0.1064 codes^2 referred to high gain.
+# dead zone 0.1064 codes^2 referred to high gain. That run integrated with gear at reltol 1e-4;
+# under the trapezoidal setting the benches now take (benches/txrun.py) model_cal printed 2.5422
+# mV a code, 4.224 and 21.546 codes, 14.627 dB and 0.095 codes^2 at tt. The cases and their listed
+# misses still stand on the gear run's figures.
 MV_PER_CODE = 2.4436
 SAT_HIGH_CODES = 4.536
 SAT_LOW_CODES = 22.33

@@ -24,11 +24,19 @@ from upmix.waveform import read_wrdata, rising_edges  # noqa: E402
 
 OFFSET_I = 9e-3
 OFFSET_Q = -14e-3
-# The whole-circuit run takes reltol 1e-3, which halves its time. Against reltol 1e-4 over its
-# first 80 ns at tt the carrier at the detector tap read 2 % lower and 4 degrees rotated. The
-# output carrier is less exact: a cal transmit run read 43.6 dBc at 1e-3 against 47.4 at 1e-4,
-# so cs_dbc near 45 dBc is good to about 4 dB here, and the codes are the bench's main result.
-COSIM_OPTIONS = "reltol=1e-3"
+# The whole-circuit run is trapezoidal at reltol 1e-3 with a maximum step of 10 ps, twice the
+# other whole-circuit decks' 5 ps (benches/txrun.py), which would take its 1.2 us past the
+# time CI has. On the cal bench's transmit deck (tt, sample 1) this setting read carrier
+# suppression 46.60 dBc, sideband rejection 53.97 dB and the upper sideband -7.42 dBm, against
+# 47.06, 51.50 and -7.21 at gear 2.5 ps: cs_dbc is good to about 0.5 dB here, and the codes are
+# the bench's main result.
+COSIM_OPTIONS = "method=trap reltol=1e-3"
+COSIM_STEP = "10p"
+# With any XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1 for the
+# whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), a time-step control seven times
+# tighter than that of the decks without the FSM, under which a third of the steps were rejected
+# and the run took 2.5 times as long. xtrtol keeps the default.
+TRTOL = 7
 RESET_RELEASE = 20e-9
 # the wrapper loads the start codes at the falling clock edge of 30 ns, and they hold through
 # the last wait cycles and the track slot until the first trial, near 290 ns
@@ -127,8 +135,9 @@ def main():
     saved = " ".join(f"v({node})" for node in CODE_NODES + ["cal_done", "cmp_lower", "det_track", "det_swap", "cmp_clk"]
                      + DETECTOR_NODES)
     run_deck(corner, "function", body, f"""
+set xtrtol={TRTOL}
 save v(rf_out) {saved}
-tran 10p {WINDOW[1] * 1e9:.0f}n 0 10p
+tran {COSIM_STEP} {WINDOW[1] * 1e9:.0f}n 0 {COSIM_STEP}
 set wr_singlescale
 set wr_vecnames
 wrdata function_wave v(rf_out) {saved}

@@ -1,4 +1,7 @@
 * ensign-upmix gain and compression, whole transmitter, detector disabled
+* Trapezoidal at reltol 1e-3 with a 5 ps step ceiling, the whole-circuit decks' setting
+* (benches/txrun.py): gear at 10 ps damped the sideband by about 0.5 dB.
+.option method=trap reltol=1e-3
 .include spice/tx_top.sp
 .include spice/iq_mixer.sp
 .include benches/tx_drive.inc
@@ -50,7 +53,7 @@ echo "switch_vdsat_v = $&sw_vdsat"
 echo "sink_vdsat_v = $&sink_vdsat"
 
 * rated input, one baseband period after 15 ns of settling
-tran 10p 115n 0 10p
+tran 5p 115n 0 5p
 wrdata rated.txt v(rf_out)
 
 * compression sweep with a 50 MHz tone, one period after 10 ns of settling
@@ -58,7 +61,7 @@ alterparam fb=50e6
 foreach scale 0.5 1 2 3 4 5
   alterparam abb = {0.063*$scale}
   reset
-  tran 10p 30n 0 10p
+  tran 5p 30n 0 5p
   wrdata sweep$scale v(rf_out) v(vdd) v(xdut.xmix.si_p) v(xdut.fi_p) v(xdut.mix_p) v(xdut.drv_p)
 end
 .endc

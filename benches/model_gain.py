@@ -7,14 +7,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.model_oip3 import model_instance, model_parameters  # noqa: E402
 from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
-from benches.txrun import ROOT, Corner, compile_model, model_card, run_deck, transmitter  # noqa: E402
+from benches.txrun import RF_OPTIONS, RF_STEP, ROOT, Corner, compile_model, model_card, run_deck, transmitter  # noqa: E402
 from upmix.transmit import BASEBAND_FREQUENCY, LO_FREQUENCY, measure_transmit  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
 
 RATED_WINDOW = (15e-9, 115e-9)
-# Both decks run at the transistor gain bench's step: gear at 10 ps damps the sideband by
-# about 0.6 dB, and only decks at one step are compared.
-STEP = "10p"
+# Both decks run at the whole-circuit decks' integration setting (benches/txrun.py): gear at
+# 10 ps damped the sideband by about 0.5 dB, and only decks at one step are compared.
+STEP = RF_STEP
 
 DRIVE = {"abb": RATED_LEG_V, "fb": BASEBAND_FREQUENCY, "tbb": 0, "off_i": 0, "off_q": 0, "alo": 0.32, "flo": LO_FREQUENCY}
 
@@ -35,13 +35,13 @@ def model_rated(corner, path_parameters, stem="model_rated"):
             + f".include {ROOT}/benches/tx_drive.inc\n"
             + ".param " + " ".join(f"{key}={value}" for key, value in DRIVE.items()) + "\n"
             + model_instance("nmodel", "txmodel"))
-    run_deck(corner, stem, body, rated_control(stem))
+    run_deck(corner, stem, body, rated_control(stem), options=RF_OPTIONS)
     return rated_gain(corner, stem)
 
 
 def transistor_rated(corner, stem="transistor_rated"):
     parameters = dict(DRIVE, code_i=32, code_q=32, det_en=0, det_gain=0, det_track=0, det_swap=0)
-    run_deck(corner, stem, transmitter(parameters), rated_control(stem))
+    run_deck(corner, stem, transmitter(parameters), rated_control(stem), options=RF_OPTIONS)
     return rated_gain(corner, stem)
 
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.txrun import ROOT, run_deck  # noqa: E402
+from benches.txrun import RF_OPTIONS, RF_STEP, ROOT, run_deck  # noqa: E402
 from upmix.modelfit import PathFit, fit_path  # noqa: E402
 from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import LO_FREQUENCY  # noqa: E402
@@ -73,7 +73,7 @@ def path_control(stem, scales):
     control = ["save " + " ".join(PROBES), "set wr_singlescale", "set wr_vecnames"]
     for index, scale in enumerate(scales):
         control += [f"alterparam abb={RATED_LEG_V * scale:.6g}", "reset",
-                    f"tran 10p {PATH_WINDOW[1] * 1e9:.3f}n 0 10p",
+                    f"tran {RF_STEP} {PATH_WINDOW[1] * 1e9:.3f}n 0 {RF_STEP}",
                     f"wrdata {stem}_{index} " + " ".join(PROBES)]
     return "\n".join(control)
 
@@ -98,7 +98,7 @@ def read_levels(folder, stem, scales):
 
 def measure_path(corner, scales=PATH_SCALES, stem="path"):
     """Runs the path deck at the corner and fits the model's signal-path parameters."""
-    run_deck(corner, stem, path_netlist(), path_control(stem, scales))
+    run_deck(corner, stem, path_netlist(), path_control(stem, scales), options=RF_OPTIONS)
     levels = read_levels(corner.folder, stem, scales)
     return levels, fit_path(levels.baseband, levels.mixer, levels.tap, levels.output)
 

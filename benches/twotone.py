@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.model_oip3 import model_two_tone, tone_input_dbm  # noqa: E402
 from benches.path import RATED_LEG_V, measure_path, print_path  # noqa: E402
-from benches.txrun import Corner, RunError, run_deck, transmitter  # noqa: E402
+from benches.txrun import RF_OPTIONS, RF_STEP, Corner, RunError, run_deck, transmitter  # noqa: E402
 from upmix.modelfit import FitError  # noqa: E402
 from upmix.linearity import fit_two_tone, measure_two_tone  # noqa: E402
 from upmix.transmit import LO_FREQUENCY  # noqa: E402
@@ -25,10 +25,11 @@ TONE_LEVELS = (0.025, 0.05)
 # drift leaks into the product bins 10 MHz away, so the window opens at 60 ns.
 WINDOW = (60e-9, 160e-9)
 
-# A 10 ps step puts the products on a -40 dBc floor of the integration that follows the
-# two-tone envelope, so the transistor run steps at 2.5 ps at most. Halving it to 1.25 ps moved
-# the intercept by less than 0.1 dB at tt.
-MAX_STEP = "2.5p"
+# Gear at 10 ps put the products on a -40 dBc floor of the integration that follows the two-tone
+# envelope. The transistor run takes the whole-circuit decks' setting (benches/txrun.py),
+# trapezoidal at 5 ps, which read the intercept at tt within 0.03 dB of gear at 2.5 ps; gear at
+# 1.25 ps had moved it less than 0.1 dB from 2.5 ps.
+MAX_STEP = RF_STEP
 
 
 def transistor_two_tone(corner):
@@ -41,7 +42,7 @@ def transistor_two_tone(corner):
         control += [f"alterparam atone={level}", "reset",
                     f"tran {MAX_STEP} {WINDOW[1] * 1e9:.0f}n 0 {MAX_STEP}",
                     f"wrdata twotone_{index} v(rf_out)", "rusage time"]
-    run_deck(corner, "twotone", netlist, "\n".join(control))
+    run_deck(corner, "twotone", netlist, "\n".join(control), options=RF_OPTIONS)
     return two_tone_fit(corner.folder, "twotone")
 
 

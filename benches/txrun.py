@@ -12,6 +12,18 @@ MODEL_SOURCE = ROOT / "model" / "upmix_tx.va"
 MODEL_IMAGE = "upmix_tx.osdi"
 
 
+# Integration of the whole-circuit RF transients: trapezoidal, reltol 1e-3 and a maximum step of
+# 5 ps, under which the step is held by its maximum and almost no step is rejected. On the
+# transmit deck of the cal bench (tt, sample 1, extracted core) it read carrier suppression,
+# sideband rejection and the upper sideband at 47.05 dBc, 51.48 dB and -7.19 dBm in 245 s, against
+# 47.06, 51.50 and -7.21 with gear at 2.5 ps (reltol 1e-3 or 1e-4 alike) in 485 s, and 46.92, 52.71
+# and -7.67 with the earlier gear at 10 ps and reltol 1e-4 in 405 s, a third of whose steps were
+# rejected. On the two-tone deck at tt the transistors' OIP3 read 10.61 dBm against 10.59 at gear
+# 2.5 ps, in half the time.
+RF_OPTIONS = "method=trap reltol=1e-3"
+RF_STEP = "5p"
+
+
 class RunError(RuntimeError):
     pass
 

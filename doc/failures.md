@@ -79,6 +79,10 @@ against 47.40 dBc at 1e-4 (same codes 27 and 38, same transistors), so the funct
 near 45 dBc is good to about 4 dB and its codes are the result to trust. The cal bench stays at
 1e-4, although 1e-3 would have saved about 70 CPU minutes of each CI run.
 
+Since then the whole-circuit RF decks integrate trapezoidally at reltol 1e-3 with a 5 ps step
+ceiling, and the function bench at a 10 ps ceiling, which read the same deck at 47.05 and 46.60
+dBc against 47.06 dBc at gear 2.5 ps ("Steps rejected under gear and under XSPICE's trtol").
+
 ## FSM slot is longer than planned when a trial is kept
 
 The strobe comes from one negedge register and is high and low for a whole cycle each. With the
@@ -439,7 +443,15 @@ third-order product under a two-tone than its law fitted on a single constant-en
 A bias that follows a constant envelope, and so offsets part of the compression, but not a 10 MHz
 beat would do this; that explanation was not tested by a run of its own. A memoryless law fitted
 on one tone cannot carry such a difference; the model would need a state that follows the
-envelope, which is not built. The row stays in signoff/pending with these figures.
+envelope, which is not built. The row stayed in signoff/pending with these figures.
+
+That explanation was wrong. The path deck that fits the laws ran gear at a 10 ps step, which
+read the 5.3 GHz tap about 0.7 dB under the 2.5 ps two-tone, and its damping bent the fitted law: at tt its cubic and quintic terms read -53.4
+and -1357 under gear and -108.1 and +210.1 under trap at 5 ps. With the path deck on the
+whole-circuit decks' trapezoidal setting ("Steps rejected under gear and under XSPICE's trtol")
+the twotone bench reads the model at 11.43, 8.62 and 12.21 dBm against the transistors' 10.61,
+9.04 and 11.14 dBm, 0.82, 0.42 and 1.07 dB apart at tt, ss_cold and ff_hot (`signoff sim
+signoff/upmix.toml twotone --corner CORNER`, model and extracted core), and the row is met.
 
 ## CI over its time
 
@@ -450,3 +462,36 @@ model bench at tt took 6.5 min against 4.8 min alone, and the function corners t
 against the 45 of the earlier record. After the cal bench's cut (its before-trim carrier taken from
 the leak run) a sample still takes 8.4 to 10.1 CPU minutes at this load. The README's run
 table now gives the CI's own times, and the miss stays in signoff/pending as cpu_budget.
+
+## Steps rejected under gear and under XSPICE's trtol
+
+Two causes made the whole-circuit runs cost more than their steps. Under gear at reltol 1e-4 and a
+10 ps ceiling, the cal bench's transmit deck (tt, sample 1, extracted core; `rusage all`) took
+22,509 steps and rejected 10,507 more, 405 s alone. And any XSPICE device in a circuit makes
+ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+devices"), so the function bench's deck, with the FSM's bridges, was held to a local error seven
+times tighter than the decks without them: over its first 100 ns at tt it rejected 8,983 of 28,205
+steps and took 284 s, against 10,091 steps, 19 rejected and 114 s with `set xtrtol=7`.
+
+The transmit deck was run again at each setting; gear at 2.5 ps (reltol 1e-3 and 1e-4 read within
+0.01 dB of each other) and trap at 2.5 ps are the references:
+
+| Method, reltol, step ceiling | Carrier suppression, dBc | Sideband rejection, dB | Upper sideband, dBm | CPU s |
+|---|---|---|---|---|
+| gear, 1e-4, 10 ps (the earlier setting) | 46.92 | 52.71 | -7.67 | 405 |
+| gear, 1e-3, 10 ps | 44.95 | 49.93 | -10.00 | 175 |
+| gear, 1e-4, 5 ps | 47.17 | 51.22 | -7.52 | 348 |
+| trap, 1e-4, 10 ps | 47.07 | 51.59 | -7.30 | 280 |
+| trap, 1e-3, 10 ps (function bench) | 46.60 | 53.97 | -7.42 | 150 |
+| trap, 1e-3, 5 ps (other whole-circuit decks) | 47.05 | 51.48 | -7.19 | 245 |
+| trap, 1e-4, 2.5 ps | 47.15 | 51.55 | -7.15 | 459 |
+| gear, 1e-4, 2.5 ps | 47.06 | 51.50 | -7.21 | 484 |
+
+Trapezoidal integration at reltol 1e-3 with a 5 ps ceiling is held by its ceiling, rejects no
+step, and agrees with both references to 0.1 dB at half their cost. The cal bench's leak and
+transmit decks, the gain and model_gain decks, the path deck and the twotone bench now take it,
+the last after its OIP3 at tt read 10.61 dBm against 10.59 at gear 2.5 ps. The function bench
+takes trap at a 10 ps ceiling with `set xtrtol=7`: at 5 ps its 1.2 us would outlast the time CI
+has. The detector deck takes trap at its own 5 ps ceiling; it saved no time there. Gear had been
+kept for timestep failures on SG13G2, which none of these runs met at tt.
+
