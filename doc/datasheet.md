@@ -91,9 +91,9 @@ by doc/plots.py from the runs named in their footnotes.
 
 ![Compression at tt](compression.png)
 
-![Last calibration steps at tt: from Q code 51, the trial at 53 is undone, 49 is kept, 48 and 50 are undone, and the codes end at the model's 21 and 49](calibration.png)
+![Last calibration steps at tt: from Q code 51, the trial at 53 is undone, 49 is kept, 48 and 50 are undone, and the codes end at the model's 20 and 49](calibration.png)
 
-![Detector levels through the last calibration steps at tt: the square-law output (live) and the held sample, which sits at the follower's output 0.42 to 0.57 V above live; each strobe is marked on live](detector_levels.png)
+![Detector levels through the last calibration steps at tt: the square-law output (live) and the held sample, which sits at the follower's output 0.43 and 0.44 V above live at the end of each track pulse; each strobe is marked on live](detector_levels.png)
 
 The function bench prints the same levels at each strobe as a table in its log.
 
@@ -130,7 +130,10 @@ devices inside it.
 ## Crossings of the ranges
 
 `make crossings JOBS=3` ran the gain, current, startup, stability and detector benches once at
-five crossings outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.08
+five crossings outside CI (configuration crossings/upmix.toml, extracted core), when the gain and
+detector decks still integrated with gear at reltol 1e-4; they were not run again under the
+trapezoidal setting they now take (Design failures, "Steps rejected under gear and under XSPICE's
+trtol"): ss_hot (ss, 1.08
 V, 85 C), ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V,
 -20 C, res and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are
 judged as at the three corners; several miss.
@@ -159,8 +162,10 @@ The function bench was run once at tt with the comparator broken in three ways, 
 tests/faults applied to a copy of the tree by `make comparator-faults` (the stuck-low and
 stuck-high copies were run by `signoff sim signoff/upmix.toml function --corner tt` in the copies
 the script had patched, after its first version stopped before simulating them). Each must end
-more than 1 LSB from the model's code (Q code 49), where the normal run ends 0 LSB off at 43.34
-dBc (CI, extracted core).
+more than 1 LSB from the model's code (Q code 49), where the normal run then ended 0 LSB off at
+43.34 dBc (clean-clone CI of 2026-12-24, extracted core). These runs were made when the function
+bench integrated with gear at reltol 1e-3 and XSPICE's trtol of 1, and were not made again under
+its present setting.
 
 | Patch | Final Q code | code_error_lsb | cs_dbc | Verdict |
 |---|---|---|---|---|
