@@ -3,8 +3,9 @@
 The leakage phasors come from whole-circuit transistor runs at three code pairs, and each DAC bit's
 own current from the operating point of the same run, so the DACs' mismatch is carried. They set
 the leakage of the Verilog-A model, and the real cal_fsm searches around that model in ngspice
-d_cosim (benches/fsm/model_search.py). The detector's dead zone, gain step and saturation are the
-detector block bench's figures at tt, not this sample's own.
+d_cosim (benches/fsm/model_search.py). The detector's dead zone, gain step and saturation come
+from the comparator-path deck (benches/comparator_path.py), run in the sample's folder under the
+same corner and mismatch seed.
 """
 
 import sys
@@ -12,16 +13,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.comparator_path import sample_detector  # noqa: E402
 from benches.fsm.model_search import find_codes  # noqa: E402
 from benches.txrun import RF_OPTIONS, RF_STEP, Corner, run_deck, transmitter  # noqa: E402
 from upmix.benchlog import printed_value  # noqa: E402
 from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import LO_FREQUENCY, equivalent_offset_mv, measure_transmit  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
-
-# detector block bench at tt (schematic, `signoff sim signoff/upmix.toml detector --corner tt`,
-# trapezoidal integration), in the model's units: 1 mV peak at the tap is its LSB
-DETECTOR_TT = {"gain_step": 10 ** (14.626 / 10), "dead_zone": 0.619, "offset": 0.0, "sat_low": 55.01, "sat_high": 10.78}
 
 LEAKAGE_CODES = [(32, 32), (40, 32), (32, 40)]
 LEAKAGE_WINDOW = (6e-9, 6e-9 + 30 / LO_FREQUENCY)
@@ -109,7 +107,8 @@ def main():
     netlist = transmitter(bench_parameters())
     phasors, outputs, dac_i, dac_q = measure_leakage(corner, netlist, LEAKAGE_CODES, "leak")
     leakage = leakage_parameters(phasors, dac_i, dac_q)
-    code_i, code_q, cal_time_us = find_codes({**leakage, **DETECTOR_TT}, corner.folder / "search")
+    detector = sample_detector(corner, leakage)
+    code_i, code_q, cal_time_us = find_codes({**leakage, **detector}, corner.folder / "search")
     print(f"code_i = {code_i}")
     print(f"code_q = {code_q}")
     print(f"search_cal_time_us = {cal_time_us:.3f}")

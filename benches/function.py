@@ -1,8 +1,10 @@
 """Function bench: the last calibration steps on the whole transmitter with the FSM in d_cosim.
 
 The leakage of this corner is measured on the transistors with the bench's baseband offsets
-(+9 mV on I, -14 mV on Q) and a quiet baseband, and the FSM's search in d_cosim around the
-Verilog-A model carrying it gives the reference codes (benches/fsm/model_search.py). The transistor run then
+(+9 mV on I, -14 mV on Q) and a quiet baseband, the comparator-path deck at this corner gives the
+detector's figures (benches/comparator_path.py), and the FSM's search in d_cosim around the
+Verilog-A model carrying both gives the reference codes (benches/fsm/model_search.py). The
+transistor run then
 starts the FSM from those codes with Q moved 2 LSB away, through the bench-only wrapper
 benches/fsm/cal_resume.sv: a track slot, steps 2 and 1 in both directions, cal_done. The baseband
 tone starts once the search has ended, and carrier suppression is read from the last 100 ns.
@@ -16,7 +18,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.cal import DETECTOR_TT, LEAKAGE_CODES, bench_parameters, leakage_parameters, measure_leakage  # noqa: E402
+from benches.cal import LEAKAGE_CODES, bench_parameters, leakage_parameters, measure_leakage  # noqa: E402
+from benches.comparator_path import sample_detector  # noqa: E402
 from benches.fsm.model_search import find_codes  # noqa: E402
 from benches.txrun import ROOT, Corner, RunError, run_deck, transmitter  # noqa: E402
 from upmix.transmit import measure_transmit  # noqa: E402
@@ -116,8 +119,8 @@ def main():
     corner = Corner.from_environment()
     parameters = bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q)
     phasors, _, dac_i, dac_q = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak")
-    model_i, model_q, _ = find_codes({**leakage_parameters(phasors, dac_i, dac_q), **DETECTOR_TT},
-                                     corner.folder / "search")
+    leakage = leakage_parameters(phasors, dac_i, dac_q)
+    model_i, model_q, _ = find_codes({**leakage, **sample_detector(corner, leakage)}, corner.folder / "search")
     start_q = model_q + 2 if model_q + 2 <= 63 else model_q - 2
     print(f"model_code_i = {model_i}")
     print(f"model_code_q = {model_q}")

@@ -145,7 +145,7 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        rejection
      - fixed in the circuit (Design failures, "Detector oscillating in common mode near 6 GHz");
        function met at every corner; stability met at every corner; the square law still adds
-       both sides (8.7 dB common-mode rejection at tt)
+       both sides (8.96 dB common-mode rejection at tt, detector bench in the clean-clone CI)
    * - 13
      - A stability figure that leaves out 100 MHz around each LO harmonic cannot see an
        oscillation near 5.25 GHz.
@@ -279,8 +279,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - serious
      - Rows at all three corners in codes, with threshold and level limit found at the corner.
      - model_cal at every corner; detector bench in the crossings
-     - open: model_cal prints the window in codes at every corner, from the detector deck with
-       the typed tt offset and level limit
+     - open: model_cal prints the window in codes at every corner, and the cal and function
+       benches run the comparator-path deck at their own corner and seed, all with the typed tt
+       offset and level limit
    * - 27
      - The model's OIP3 comes from a fit of block decks that nothing compares with an
        intermodulation run of the transistors.
@@ -288,8 +289,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - A short whole-circuit two-tone bench near 60 and 70 MHz at each corner, and a row of the
        project's own holding the model's OIP3 within 2 dB of it.
      - twotone bench
-     - built; 1.85 and 1.71 dB at tt and ff_hot, unmet at ss_cold with 2.16 dB (twotone bench,
-       model and extracted core; Design failures, "Model IM3 above the transistors' at ss_cold")
+     - met: 0.82, 0.42 and 1.07 dB at tt, ss_cold and ff_hot (twotone bench in the clean-clone
+       CI, model and extracted core); the 2.16 dB first read at ss_cold came from gear at 10 ps in
+       the path deck (Design failures, "Model IM3 above the transistors' at ss_cold")
    * - 28
      - The detector's window is to be counted in trim codes, but the detector bench holds no leak
        path, so the carrier per code would be a typed tt number again.
@@ -297,8 +299,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - model_cal holds both the leak decks and the detector deck at the same corner and prints the
        window in codes.
      - model_cal at every corner
-     - built; the window misses: 4.54 and 22.33 codes at tt, 7.44 and 33.35 at ss_cold, 4.74 and
-       23.69 at ff_hot, against 10 and 50 (model_cal at the three corners, extracted core)
+     - built; the window misses: 4.22 and 21.55 codes at tt, 6.67 and 31.22 at ss_cold, 4.77 and
+       23.85 at ff_hot, against 10 and 50 (model_cal at the three corners in the clean-clone CI,
+       extracted core)
    * - 29
      - The fsm bench's behavioural detector saturates at 10 and 50 codes with a 7 dB step, while
        the circuit saturates at about 5.5 and 26.7 codes with a 14.2 dB step, so nulls far out on
@@ -323,9 +326,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The slip patches layout/mixer_core.py and spice/mixer_core.sp alike and its fault entry
        rebuilds the drawing.
      - the degeneration fault
-     - fixed: the slip reads 1.46, -1.28 and 1.99 dBm at tt, ss_cold and ff_hot against the +4 dBm
-       row (model bench in a patched copy, extracted core; Design failures, "Degeneration fault
-       against a tanh model" and "Faulty Gm stage refused at ss_cold")
+     - fixed: the slip reads 2.50, 0.54 and 2.46 dBm at tt, ss_cold and ff_hot against the +4 dBm
+       row (the fault's model runs in the clean-clone CI, extracted core; Design failures,
+       "Degeneration fault against a tanh model" and "Faulty Gm stage refused at ss_cold")
    * - 32
      - The trim DAC's replica copies the Gm cell by hand and no row holds the trim range, which is
        26.2 mV at the lowest ss_cold sample against 28 mV.
@@ -340,5 +343,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The two-tone bench runs at 2.5 ps or less, and decks whose figures are compared run at the
        same step.
      - twotone bench; model_gain
-     - fixed: the twotone bench steps at 2.5 ps, and model_gain runs the model and the whole
-       circuit at the gain bench's 10 ps (0.50, 0.88 and 0.14 dB apart at tt, ss_cold and ff_hot)
+     - fixed: every whole-circuit RF deck, the twotone bench's and model_gain's among them, is
+       trapezoidal at reltol 1e-3 with a 5 ps ceiling, which read the transmit deck within 0.1 dB
+       of gear and trap at 2.5 ps and the transistors' OIP3 at tt within 0.03 dB of gear at 2.5 ps
+       (Design failures, "Steps rejected under gear and under XSPICE's trtol"); model_gain runs
+       the model and the whole circuit at that step (0.34, 0.68 and 0.01 dB apart at tt, ss_cold
+       and ff_hot in the clean-clone CI)

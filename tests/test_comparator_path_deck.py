@@ -1,4 +1,4 @@
-"""model_cal's cut of the detector block deck."""
+"""The comparator-path deck, the detector block deck cut short."""
 
 import re
 import sys
@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.model_cal import DECK_STOP_NS, detector_deck, shorten  # noqa: E402
+from benches.comparator_path import DECK_STOP_NS, carrier_per_code, detector_deck, shorten  # noqa: E402
 from benches.txrun import RunError  # noqa: E402
 
 
@@ -32,3 +32,20 @@ def test_cut_refuses_a_deck_without_its_transient():
         shorten(control.replace(f"tran 5p {DECK_STOP_NS}n 0 5p", "tran 5p 2000n 0 5p"))
     with pytest.raises(RunError):
         shorten("op\n")
+
+
+def test_carrier_per_code_is_each_axis_magnitude():
+    leakage = {"ai_re": 3.0, "ai_im": -4.0, "aq_re": 0.0, "aq_im": 2.5}
+    assert carrier_per_code(leakage) == pytest.approx({"i": 5.0, "q": 2.5})
+    # the axes are not swapped
+    swapped = {"ai_re": 0.0, "ai_im": 2.5, "aq_re": 3.0, "aq_im": -4.0}
+    assert carrier_per_code(swapped) == pytest.approx({"i": 2.5, "q": 5.0})
+
+
+def test_carrier_per_code_refuses_a_dead_or_garbled_axis():
+    for leakage in ({"ai_re": 0.0, "ai_im": 0.0, "aq_re": 1.0, "aq_im": 0.0},
+                    {"ai_re": float("nan"), "ai_im": 1.0, "aq_re": 1.0, "aq_im": 0.0}):
+        with pytest.raises(RunError):
+            carrier_per_code(leakage)
+    with pytest.raises(KeyError):
+        carrier_per_code({"ai_re": 1.0, "ai_im": 0.0})

@@ -27,22 +27,22 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 8.77 dB (both channels 5.76 dB) | tt | extracted core | `signoff sim signoff/upmix.toml gain --corner tt` |
-| Conversion gain | at least 3 dB | 6.42 dB | ss_cold | extracted core | `... gain --corner ss_cold` |
-| Conversion gain | at least 3 dB | 7.00 dB | ff_hot | extracted core | `... gain --corner ff_hot` |
+| Conversion gain | at least 3 dB | 9.25 dB (both channels 6.24 dB) | tt | extracted core | `signoff sim signoff/upmix.toml gain --corner tt` |
+| Conversion gain | at least 3 dB | 7.27 dB | ss_cold | extracted core | `... gain --corner ss_cold` |
+| Conversion gain | at least 3 dB | 7.11 dB | ff_hot | extracted core | `... gain --corner ff_hot` |
 | Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 8.26 to 9.35 dB (tt), 5.55 to 7.29 dB (ss_cold), 6.49 to 7.43 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Output P1dB | at least -4 dBm | +2.52 dBm | tt | extracted core | `... gain --corner tt` |
-| Output P1dB | at least -4 dBm | +0.04 dBm | ss_cold | extracted core | `... gain --corner ss_cold` |
-| Output P1dB | at least -4 dBm | above +2.92 dBm (less than 1 dB compressed at the largest input) | ff_hot | extracted core | `... gain --corner ff_hot` |
-| Vds - Vdsat at the input that gives -4 dBm (M1, tail M3, switch) | printed | +0.076, 0.000, +0.517 V (tt); +0.193, -0.062, +0.536 V (ss_cold); -0.082, +0.013, +0.482 V (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
-| Upper sideband over image | at least 28 dB | 80.9 dB (tt), 61.4 dB (ss_cold), 64.7 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
+| Output P1dB | at least -4 dBm | +1.72 dBm | tt | extracted core | `... gain --corner tt` |
+| Output P1dB | at least -4 dBm | -0.91 dBm | ss_cold | extracted core | `... gain --corner ss_cold` |
+| Output P1dB | at least -4 dBm | +2.77 dBm | ff_hot | extracted core | `... gain --corner ff_hot` |
+| Vds - Vdsat at the input that gives -4 dBm (M1, tail M3, switch) | printed | +0.082, +0.005, +0.519 V (tt); +0.205, -0.057, +0.539 V (ss_cold); -0.080, +0.014, +0.483 V (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
+| Upper sideband over image | at least 28 dB | 66.0 dB (tt), 60.5 dB (ss_cold), 67.5 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
 | Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.23 to 48.49 dBc (tt), 42.99 to 48.91 dBc (ss_cold), 42.81 to 51.33 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | unmet: lowest 42.23 (tt), 42.99 (ss_cold), 42.81 dBc (ff_hot), two samples under at each corner | all three | extracted core | `... cal --corner CORNER` |
 | Carrier suppression before trim (codes 32, 32) | printed | 17.61 to 28.09 dBc (tt), 16.85 to 29.59 dBc (ss_cold), 18.32 to 30.27 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Equivalent offset before and after trim | printed | 4.97 to 16.59 mV before, 0.47 to 0.98 mV after (tt); 4.18 to 18.10 and 0.45 to 0.89 mV (ss_cold); 3.86 to 15.29 and 0.34 to 0.91 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Trim LSB, I and Q | printed | 1.06 to 1.14 mV (tt), 0.82 to 0.98 mV (ss_cold), 1.27 to 1.41 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Sideband rejection, 5 mismatch samples | at least 28 dB | 49.55 to 64.38 dB (tt), 47.76 to 65.84 dB (ss_cold), 48.19 to 61.38 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Supply current, detector disabled | at most 26 mA | 23.87 mA | tt | extracted core | `... current --corner tt` |
+| Supply current, detector disabled | at most 26 mA | 23.86 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.34 dBc (final codes 21 and 49, the model's) | tt | extracted core | `... function --corner tt` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 42.95 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
@@ -50,19 +50,19 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | extracted core | `... function --corner CORNER` |
 | FSM self-checking bench, searches around the model's detector with model_cal's tt figures in codes | 0 failures | 0 failures over 245 cases, 48 listed misses (nulls beyond the detector's window, tests/cases/fsm_misses.txt) | none | logic and model | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
-| Detector gain step (own row) | 12 to 16 dB | 14.28 dB | tt | schematic | `... detector --corner tt` |
-| Detector dead zone (own row) | at most 1 LSB squared | 0.68 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
-| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 11.45 and 56.08 LSB | tt | schematic | `... detector --corner tt` |
+| Detector gain step (own row) | 12 to 16 dB | 14.63 dB | tt | schematic | `... detector --corner tt` |
+| Detector dead zone (own row) | at most 1 LSB squared | 0.62 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
+| Detector saturation, high and low gain (own rows) | at least 10 and 50 LSB | 10.78 and 55.01 LSB | tt | schematic | `... detector --corner tt` |
 | Detector tap load (own row) | at most 15 fF | 12.42 fF enabled, 12.28 fF disabled | tt | schematic | `... detector --corner tt` |
-| Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 17.9 uV (tt), 14.3 uV (ss_cold), 13.0 uV (ff_hot); 1381 mV on the detector before its fix | all three | extracted core | `... stability --corner CORNER` |
+| Stability, largest tone after a kick (LO on and off, detector enabled and disabled) | at most 1 mV | 17.8 uV (tt), 14.3 uV (ss_cold), 13.0 uV (ff_hot); 1381 mV on the detector before its fix | all three | extracted core | `... stability --corner CORNER` |
 | Mixer core Gm cell transconductance (own row, core alone) | 0.47 to 0.6 mS | 0.542 (tt), 0.485 (ss_cold), 0.582 (ff_hot) mS | all three | extracted | `signoff sim signoff/mixer_core.toml gm --corner CORNER` |
 | Mixer core DRC, LVS, extraction, planted LVS fault | clean, match, caught | SIGNOFF PASS, 1419 um2 | none | extracted | `make layout && signoff run signoff/mixer_core.toml` |
 | Output return loss (stretch) | better than -10 dB | unmet: -7.99 dB (tt), -6.17 dB (ss_cold), -9.19 dB (ff_hot) | all three | extracted core | `bash .ci/run` (signoff run, clean clone) |
-| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 12.51 dBm (tt), 11.36 dBm (ss_cold), 12.87 dBm (ff_hot) | all three | model (parameters from the path deck on the extracted core) | `... model --corner CORNER` |
-| Calibration time, reset release to cal_done at 25 MHz | at most 10 us | 7.91 us (tt), 7.83 us (ss_cold), 8.15 us (ff_hot) | all three | model with the FSM in d_cosim | `... model_cal --corner CORNER` |
-| Model gain against the transistors' | at most 1 dB | 0.50 dB (tt: 8.27 against 8.77 dB), 0.88 dB (ss_cold: 5.54 against 6.42 dB), 0.14 dB (ff_hot: 6.87 against 7.00 dB) | all three | model and extracted core | `... model_gain --corner CORNER` |
-| Model OIP3 against the transistors' two-tone near 60 and 70 MHz (own row) | at most 2 dB | 1.85 dB (tt: 12.44 against 10.59 dBm), unmet 2.16 dB (ss_cold: 11.19 against 9.03 dBm), 1.71 dB (ff_hot: 12.83 against 11.12 dBm) | all three | model and extracted core | `... twotone --corner CORNER` |
-| Detector window in trim codes, high and low gain (printed) | plan: 10 and 50 codes | 4.54 and 22.33 (tt), 7.44 and 33.35 (ss_cold), 4.74 and 23.69 (ff_hot); gain step 14.33, 13.45, 14.66 dB; dead zone 0.106, 0.273, 0.172 codes squared | all three | detector deck and leak decks, extracted core | `... model_cal --corner CORNER` |
+| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 11.48 dBm (tt), 8.69 dBm (ss_cold), 12.23 dBm (ff_hot) | all three | model (parameters from the path deck on the extracted core) | `... model --corner CORNER` |
+| Calibration time, reset release to cal_done at 25 MHz | at most 10 us | 7.83 us (tt), 7.83 us (ss_cold), 8.07 us (ff_hot) | all three | model with the FSM in d_cosim | `... model_cal --corner CORNER` |
+| Model gain against the transistors' | at most 1 dB | 0.34 dB (tt: 8.91 against 9.25 dB), 0.68 dB (ss_cold: 6.59 against 7.27 dB), 0.01 dB (ff_hot: 7.12 against 7.11 dB) | all three | model and extracted core | `... model_gain --corner CORNER` |
+| Model OIP3 against the transistors' two-tone near 60 and 70 MHz (own row) | at most 2 dB | 0.82 dB (tt: 11.43 against 10.61 dBm), 0.42 dB (ss_cold: 8.62 against 9.04 dBm), 1.07 dB (ff_hot: 12.21 against 11.14 dBm) | all three | model and extracted core | `... twotone --corner CORNER` |
+| Detector window in trim codes, high and low gain (printed) | plan: 10 and 50 codes | 4.22 and 21.55 (tt), 6.67 and 31.22 (ss_cold), 4.77 and 23.85 (ff_hot); gain step 14.63, 14.00, 14.76 dB; dead zone 0.095, 0.218, 0.176 codes squared | all three | detector deck and leak decks, extracted core | `... model_cal --corner CORNER` |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
 Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
@@ -157,7 +157,7 @@ both detector gains, so every trial would be undone and the codes would stay at 
 | spice/ | one block a file: mixer_core, iq_mixer, trim_dac, preamp, balun, bias, detector, inductor, tx_top |
 | rtl/ | cal_fsm.sv |
 | model/ | upmix_tx.va, the Verilog-A model of the transmitter (gain, compression, leakage against the trim codes, detector), compiled with OpenVAF |
-| benches/ | ngspice decks and their Python post-processing, the command benches (cal, function, model, model_gain, model_cal, twotone, fsm), and benches/fsm/ for the FSM search in d_cosim around the model, the resume wrapper and the Icarus reset test |
+| benches/ | ngspice decks and their Python post-processing, the command benches (cal, function, model, model_gain, model_cal, twotone, fsm), the comparator-path deck that cal, function and model_cal run (comparator_path.py), and benches/fsm/ for the FSM search in d_cosim around the model, the resume wrapper and the Icarus reset test |
 | upmix/ | measurements: waveform reading, coherent tone power, gain, P1dB, carrier suppression, sideband rejection, equivalent offset, two-tone fit, return loss, leakage fit |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | unit tests, cases/ (inputs written here), faults/ (planted bugs) |

@@ -47,11 +47,11 @@ the whole circuit, at the same corner. The clocking and decisions are the real F
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source, run |
 |---|---|---|---|---|---|
-| OIP3, tones at 6 and 7 MHz | 12.51 dBm | 11.36 dBm | 12.87 dBm | at least +4 dBm | model; `signoff sim signoff/upmix.toml model --corner CORNER` |
-| Gain against the transistors' | 0.50 dB | 0.88 dB | 0.14 dB | at most 1 dB | model and extracted core; `... model_gain --corner CORNER` |
-| OIP3 against the transistors' two-tone near 60 and 70 MHz | 1.85 dB | 2.16 dB (unmet) | 1.71 dB | at most 2 dB | model and extracted core; `... twotone --corner CORNER` |
-| Transistors' OIP3 near 60 and 70 MHz | 10.59 dBm | 9.03 dBm | 11.12 dBm | printed | extracted core; `... twotone --corner CORNER` |
-| Calibration time from reset release | 7.91 us | 7.83 us | 8.15 us | at most 10 us | model with the FSM in d_cosim; `... model_cal --corner CORNER` |
+| OIP3, tones at 6 and 7 MHz | 11.48 dBm | 8.69 dBm | 12.23 dBm | at least +4 dBm | model; `signoff sim signoff/upmix.toml model --corner CORNER` |
+| Gain against the transistors' | 0.34 dB | 0.68 dB | 0.01 dB | at most 1 dB | model and extracted core; `... model_gain --corner CORNER` |
+| OIP3 against the transistors' two-tone near 60 and 70 MHz | 0.82 dB | 0.42 dB | 1.07 dB | at most 2 dB | model and extracted core; `... twotone --corner CORNER` |
+| Transistors' OIP3 near 60 and 70 MHz | 10.61 dBm | 9.04 dBm | 11.14 dBm | printed | extracted core; `... twotone --corner CORNER` |
+| Calibration time from reset release | 7.83 us | 7.83 us | 8.07 us | at most 10 us | model with the FSM in d_cosim; `... model_cal --corner CORNER` |
 
 ## Calibration
 
@@ -73,13 +73,16 @@ tuning capacitor is split with 500 ohm from its middle to vss, so the common mod
 stages has no high-Q loop to oscillate in. The follower that charges the hold capacitor is loaded
 by a PMOS mirror of the bias block's current (93, 59 and 147 uA at tt, ss_cold and ff_hot), which
 settles the held node within 0.5 mV in the 35 ns track pulse. The square law adds both sides, so
-common mode is rejected only by the two RF stages (8.7 dB at tt). The FSM keeps a
+common mode is rejected only by the two RF stages (9.0 dB at tt, detector bench). The FSM keeps a
 trial only when both strobes say lower, so the comparator's offset, a tie or a saturated pair of
 levels always undoes a trial. It searches I, Q, I, Q with halving steps of 16 down to 1, trying
 both directions at each step, in low gain on the first pass and high gain on the second.
 The cal bench measures each sample's leakage on the transistors at three code pairs, and the
 real FSM searches around the model carrying it in ngspice d_cosim; the sample is then run at the
-codes found. The model's detector there takes the detector bench's tt figures, not the sample's.
+codes found. The model's detector there takes its gain step, dead zone and saturation from the
+comparator-path deck (the detector block deck cut after the figures it reads), run in the
+sample's folder under the same corner and mismatch seed; the function bench runs the same deck at
+its corner.
 
 From reset release until cal_done the LO and the baseband source must be on, with the source at
 its normal common mode and DC offset but no signal.
@@ -103,7 +106,7 @@ The stability bench kicks every tuned stage of the whole circuit with 300 uA for
 at the last 45 ns of a 60 ns run for tones at the preamplifier's and the detector's stage 2
 drains, common mode and differential. It runs with the LO on and off and with the detector
 enabled and disabled, and integrates with trap, because gear damps a marginal oscillation (Design
-failures, "Gear damping hides a marginal oscillation"). The largest tone is 17.9 uV at tt, 14.3 uV
+failures, "Gear damping hides a marginal oscillation"). The largest tone is 17.8 uV at tt, 14.3 uV
 at ss_cold and 13.0 uV at ff_hot, each with the LO on and the detector enabled (extracted core,
 `signoff sim signoff/upmix.toml stability --corner CORNER`). On the detector before its fix the same bench reads 1381 mV, a 6.04 GHz common-mode
 tone at the detector's stage 2 drains.
@@ -178,9 +181,8 @@ Each bench's wall time at each corner, one ngspice thread a run, is tabled in th
 ## Not done yet
 
 The open items and their reasons are in signoff/pending. In short: the FSM has not been through
-the OpenROAD flow; the model's OIP3 is 2.16 dB above the transistors' two-tone at ss_cold against
-the 2 dB held to; the cal and function benches give the model the detector's tt figures rather
-than those of the sample under test; the detector's window is 4.5 to 7.4 codes in high gain and
-22 to 33 codes in low gain against the plan's 10 and 50, and its square law adds both sides; the
+the OpenROAD flow; the detector's window is 4.2 to 6.7 codes in high gain and 22 to 31 codes in
+low gain against the plan's 10 and 50, its comparator's offset and level limit are typed from tt
+runs, and its square law adds both sides; the
 Gm stage's tails and M1 still lack headroom at the -4 dBm input at ss_cold and ff_hot (the P1dB
 row itself is met); and the cal samples' gain spreads more than the plus or minus 0.5 dB aimed at.

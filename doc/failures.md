@@ -390,6 +390,9 @@ each under the +4 dBm row, and the healthy design 12.51, 11.36 and 12.87 dBm (`s
 signoff/upmix.toml model --corner tt,ss_cold,ff_hot`, extracted core, in a copy with the fault's
 patch and in the project). The healthy Gm stage at ss_cold also turns over, at 0.873 V, and is
 clamped there; that is above the two-tone's levels, so its OIP3 is the same as before the clamp.
+Under the trapezoidal setting of the whole-circuit decks the fault's own runs in the clean-clone
+CI read 2.50, 0.54 and 2.46 dBm at tt, ss_cold and ff_hot, against 11.48, 8.69 and 12.23 dBm for
+the healthy design in the same CI.
 
 ## Detector window collapsed at ff_hot in model_cal
 
@@ -493,5 +496,6 @@ transmit decks, the gain and model_gain decks, the path deck and the twotone ben
 the last after its OIP3 at tt read 10.61 dBm against 10.59 at gear 2.5 ps. The function bench
 takes trap at a 10 ps ceiling with `set xtrtol=7`: at 5 ps its 1.2 us would outlast the time CI
 has. The detector deck takes trap at its own 5 ps ceiling; it saved no time there. Gear had been
-kept for timestep failures on SG13G2, which none of these runs met at tt.
+kept for timestep failures on SG13G2, which none of these runs met at tt, nor any run of the
+next clean-clone CI at the three corners.
 
