@@ -53,9 +53,9 @@ Status says what has been run on this design so far.
      - DAC full scale mirrored from a replica Gm cell driven from an rppd divider of vdd.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
      - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
-       LSB spreads with corner") the cal bench prints 0.82 to 0.98 mV at ss_cold, 1.06 to 1.14
-       mV at tt and 1.27 to 1.41 mV at ff_hot, and at least 42.8 dBc after trim at ff_hot
-       (extracted core)
+       LSB spreads with corner") the cal bench prints 0.79 to 0.92 mV at ss_cold, 1.02 to 1.12
+       mV at tt and 1.28 to 1.36 mV at ff_hot, and at least 42.9 dBc after trim at ff_hot
+       (extracted core, clean-clone CI of commit 07e0e0b)
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.
@@ -145,7 +145,8 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        rejection
      - fixed in the circuit (Design failures, "Detector oscillating in common mode near 6 GHz");
        function met at every corner; stability met at every corner; the square law still adds
-       both sides (8.96 dB common-mode rejection at tt, detector bench in the clean-clone CI)
+       both sides (8.96 dB common-mode rejection at tt, detector bench in the clean-clone CI of
+       commit 07e0e0b)
    * - 13
      - A stability figure that leaves out 100 MHz around each LO harmonic cannot see an
        oscillation near 5.25 GHz.
@@ -168,17 +169,17 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - Measured rates in the plan, a CPU table per bench in the README, block benches through the
        next stage's copy, faults aimed at short decks.
      - README's table; CI wall time
-     - open: in the clean-clone CI of 2026-12-24 the sign-off runs add up to 630 CPU minutes and
-       .ci/run took 97 min 1 s; the function bench takes 72 to 74 minutes a corner there (README,
-       "Run times"; cpu_budget in signoff/pending)
+     - met: in the clean-clone CI of commit 07e0e0b the sign-off runs add up to 220 CPU minutes
+       against 360 and .ci/run took 33 min 49 s against 60; the function bench takes about 16
+       minutes a corner there (README, "Run times")
    * - 16
      - A model gain fitted to the whole-circuit gain deck agrees with it by construction.
      - serious
      - The model's gain is assembled from block decks and compared with the extracted core.
      - model bench; degeneration fault
-     - met: the model's gain, assembled from the path deck, lies 0.50, 0.88 and 0.14 dB from
+     - met: the model's gain, assembled from the path deck, lies 0.34, 0.68 and 0.01 dB from
        the whole-circuit gain deck's at tt, ss_cold and ff_hot (model_gain bench, model and
-       extracted core, CI of 2026-12-24)
+       extracted core, clean-clone CI of commit 07e0e0b)
    * - 17
      - The detector bench's comparator offset and level limit are tt numbers typed into its
        post-processing.
@@ -193,9 +194,10 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - A reference device of the stage's own length, at a ratio near 1:10, beside it.
      - gain bench; the cal bench's gain of each sample; crossings
      - fixed in the circuit: a 12/0.13 um reference at 1:8.3 from a threshold-referenced 0.95 mA;
-       the cal bench's samples give 8.26 to 9.35, 5.55 to 7.29 and 6.49 to 7.43 dB at tt,
-       ss_cold and ff_hot (extracted core), all over 3 dB; the spread, up to plus or minus
-       0.87 dB at ss_cold, is still over the plus or minus 0.5 dB aimed at
+       the cal bench's samples give 8.74 to 9.83, 6.42 to 8.11 and 6.59 to 7.54 dB at tt,
+       ss_cold and ff_hot (extracted core, clean-clone CI of commit 07e0e0b), all over 3 dB;
+       the spread, up to plus or minus 0.85 dB at ss_cold, is still over the plus or minus
+       0.5 dB aimed at
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.
@@ -264,9 +266,10 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        replaced by the reset-code leak run's own carrier, which cut a sample from 9.5 to 5.1 CPU
        minutes.
      - CI wall time in the README
-     - open: the function runs start first; the cal bench takes 8.4 to 10.1 CPU minutes a
-       sample in the clean-clone CI of 2026-12-24, whose .ci/run took 97 min 1 s and 644 CPU
-       minutes (README, "Run times"; cpu_budget in signoff/pending)
+     - fixed: the function runs start first, and the whole-circuit decks integrate with trap at
+       reltol 1e-3 (Design failures, "Steps rejected under gear and under XSPICE's trtol"); the
+       clean-clone CI of commit 07e0e0b took 33 min 49 s and 223 CPU minutes, its sign-off runs
+       220 (README, "Run times")
    * - 25
      - At fast transistors with wcs passives the gain is 2.1 dB and the OP1dB -4.6 dBm, because
        stage 2's reference falls as rppd rises while the tanks' loads rise with it.
@@ -290,8 +293,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        project's own holding the model's OIP3 within 2 dB of it.
      - twotone bench
      - met: 0.82, 0.42 and 1.07 dB at tt, ss_cold and ff_hot (twotone bench in the clean-clone
-       CI, model and extracted core); the 2.16 dB first read at ss_cold came from gear at 10 ps in
-       the path deck (Design failures, "Model IM3 above the transistors' at ss_cold")
+       CI of commit 07e0e0b, model and extracted core); the 2.16 dB first read at ss_cold came
+       from gear at 10 ps in the path deck (Design failures, "Model IM3 above the transistors'
+       at ss_cold")
    * - 28
      - The detector's window is to be counted in trim codes, but the detector bench holds no leak
        path, so the carrier per code would be a typed tt number again.
@@ -300,8 +304,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        window in codes.
      - model_cal at every corner
      - built; the window misses: 4.22 and 21.55 codes at tt, 6.67 and 31.22 at ss_cold, 4.77 and
-       23.85 at ff_hot, against 10 and 50 (model_cal at the three corners in the clean-clone CI,
-       extracted core)
+       23.85 at ff_hot, against 10 and 50 (model_cal at the three corners in the clean-clone CI
+       of commit 07e0e0b, extracted core)
    * - 29
      - The fsm bench's behavioural detector saturates at 10 and 50 codes with a 7 dB step, while
        the circuit saturates at about 5.5 and 26.7 codes with a 14.2 dB step, so nulls far out on
@@ -327,8 +331,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        rebuilds the drawing.
      - the degeneration fault
      - fixed: the slip reads 2.50, 0.54 and 2.46 dBm at tt, ss_cold and ff_hot against the +4 dBm
-       row (the fault's model runs in the clean-clone CI, extracted core; Design failures,
-       "Degeneration fault against a tanh model" and "Faulty Gm stage refused at ss_cold")
+       row (the fault's model runs in the clean-clone CI of commit 07e0e0b, extracted core;
+       Design failures, "Degeneration fault against a tanh model" and "Faulty Gm stage refused
+       at ss_cold")
    * - 32
      - The trim DAC's replica copies the Gm cell by hand and no row holds the trim range, which is
        26.2 mV at the lowest ss_cold sample against 28 mV.
@@ -348,4 +353,4 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        of gear and trap at 2.5 ps and the transistors' OIP3 at tt within 0.03 dB of gear at 2.5 ps
        (Design failures, "Steps rejected under gear and under XSPICE's trtol"); model_gain runs
        the model and the whole circuit at that step (0.34, 0.68 and 0.01 dB apart at tt, ss_cold
-       and ff_hot in the clean-clone CI)
+       and ff_hot in the clean-clone CI of commit 07e0e0b)

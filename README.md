@@ -30,23 +30,23 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Conversion gain | at least 3 dB | 9.25 dB (both channels 6.24 dB) | tt | extracted core | `signoff sim signoff/upmix.toml gain --corner tt` |
 | Conversion gain | at least 3 dB | 7.27 dB | ss_cold | extracted core | `... gain --corner ss_cold` |
 | Conversion gain | at least 3 dB | 7.11 dB | ff_hot | extracted core | `... gain --corner ff_hot` |
-| Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 8.26 to 9.35 dB (tt), 5.55 to 7.29 dB (ss_cold), 6.49 to 7.43 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Conversion gain of each mismatch sample (own row), 5 samples | at least 3 dB | 8.74 to 9.83 dB (tt), 6.42 to 8.11 dB (ss_cold), 6.59 to 7.54 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Output P1dB | at least -4 dBm | +1.72 dBm | tt | extracted core | `... gain --corner tt` |
 | Output P1dB | at least -4 dBm | -0.91 dBm | ss_cold | extracted core | `... gain --corner ss_cold` |
 | Output P1dB | at least -4 dBm | +2.77 dBm | ff_hot | extracted core | `... gain --corner ff_hot` |
 | Vds - Vdsat at the input that gives -4 dBm (M1, tail M3, switch) | printed | +0.082, +0.005, +0.519 V (tt); +0.205, -0.057, +0.539 V (ss_cold); -0.080, +0.014, +0.483 V (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
 | Upper sideband over image | at least 28 dB | 66.0 dB (tt), 60.5 dB (ss_cold), 67.5 dB (ff_hot) | all three | extracted core | `... gain --corner CORNER` |
-| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 42.23 to 48.49 dBc (tt), 42.99 to 48.91 dBc (ss_cold), 42.81 to 51.33 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | unmet: lowest 42.23 (tt), 42.99 (ss_cold), 42.81 dBc (ff_hot), two samples under at each corner | all three | extracted core | `... cal --corner CORNER` |
-| Carrier suppression before trim (codes 32, 32) | printed | 17.61 to 28.09 dBc (tt), 16.85 to 29.59 dBc (ss_cold), 18.32 to 30.27 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Equivalent offset before and after trim | printed | 4.97 to 16.59 mV before, 0.47 to 0.98 mV after (tt); 4.18 to 18.10 and 0.45 to 0.89 mV (ss_cold); 3.86 to 15.29 and 0.34 to 0.91 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Trim LSB, I and Q | printed | 1.06 to 1.14 mV (tt), 0.82 to 0.98 mV (ss_cold), 1.27 to 1.41 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
-| Sideband rejection, 5 mismatch samples | at least 28 dB | 49.55 to 64.38 dB (tt), 47.76 to 65.84 dB (ss_cold), 48.19 to 61.38 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression after calibration, 5 mismatch samples | at least 35 dBc | 44.17 to 47.05 dBc (tt), 41.32 to 56.59 dBc (ss_cold), 42.92 to 52.68 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression after calibration (stretch), 5 mismatch samples | at least 45 dBc | unmet: lowest 44.17 (tt), 41.32 (ss_cold), 42.92 dBc (ff_hot); three, one and two samples under | all three | extracted core | `... cal --corner CORNER` |
+| Carrier suppression before trim (codes 32, 32) | printed | 17.81 to 28.18 dBc (tt), 17.19 to 29.68 dBc (ss_cold), 18.31 to 30.32 dBc (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Equivalent offset before and after trim | printed | 4.92 to 16.21 mV before, 0.56 to 0.78 mV after (tt); 4.14 to 17.42 and 0.19 to 1.08 mV (ss_cold); 3.84 to 15.30 and 0.29 to 0.90 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Trim LSB, I and Q | printed | 1.02 to 1.12 mV (tt), 0.79 to 0.92 mV (ss_cold), 1.28 to 1.36 mV (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
+| Sideband rejection, 5 mismatch samples | at least 28 dB | 49.03 to 70.57 dB (tt), 48.01 to 66.58 dB (ss_cold), 48.77 to 62.25 dB (ff_hot) | all three | extracted core | `... cal --corner CORNER` |
 | Supply current, detector disabled | at most 26 mA | 23.86 mA | tt | extracted core | `... current --corner tt` |
 | Bias start-up after a 100 us ramp, over forced start | 0.9 to 1.1 | 1.000 at -20 C and at 85 C | tt | schematic | `... startup --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.34 dBc (final codes 21 and 49, the model's) | tt | extracted core | `... function --corner tt` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 42.95 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 43.36 dBc (final codes 23 and 45, the model's) | ff_hot | extracted core | `... function --corner ff_hot` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 48.41 dBc (final codes 20 and 49, the model's) | tt | extracted core | `... function --corner tt` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 48.70 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.45 dBc (final codes 22 and 45, the model's) | ff_hot | extracted core | `... function --corner ff_hot` |
 | Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | extracted core | `... function --corner CORNER` |
 | FSM self-checking bench, searches around the model's detector with model_cal's tt figures in codes | 0 failures | 0 failures over 245 cases, 48 listed misses (nulls beyond the detector's window, tests/cases/fsm_misses.txt) | none | logic and model | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
@@ -65,7 +65,9 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Detector window in trim codes, high and low gain (printed) | plan: 10 and 50 codes | 4.22 and 21.55 (tt), 6.67 and 31.22 (ss_cold), 4.77 and 23.85 (ff_hot); gain step 14.63, 14.00, 14.76 dB; dead zone 0.095, 0.218, 0.176 codes squared | all three | detector deck and leak decks, extracted core | `... model_cal --corner CORNER` |
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
-Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
+Every figure in the table was read from the run folders and report of the clean-clone CI of
+commit 07e0e0b on 2026-12-24 (`bash .ci/run` with an empty HOME); `signoff sim` with the command
+in the Run column makes the same run alone. Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
 on the top-level nets), extracted (a drawn and extracted layout), extracted core (the whole circuit
 with the mixer core's C extraction and every other block's schematic) or model (the Verilog-A
 model). The mixer core is drawn (layout/mixer_core.py, picture in doc/mixer_core.png); signoff
@@ -101,35 +103,33 @@ sign-off is `make signoff`. CI is `bash .ci/run`. `make plots` remakes the datas
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of 2026-12-24 (`bash .ci/run` with an empty HOME, 8
-cores, eight runs at a time, one ngspice thread a run), so each is also the run's CPU minutes
-under full load, read from the run folders' file times. Extracted core wherever a bench holds the
-mixer core.
+Wall time of each run in the clean-clone CI of commit 07e0e0b on 2026-12-24 (`bash .ci/run` with
+an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run), so each is also the run's
+CPU minutes under the load of that run, read from the run folders' file times. Extracted core
+wherever a bench holds the mixer core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | tt, ss_cold, ff_hot | 72.2, 73.9, 71.9 (1.2 us of the whole circuit at reltol 1e-3): 218 |
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 8.4 to 10.1 a sample: 138 |
-| twotone | tt, ss_cold, ff_hot | 24.1, 24.5, 23.7 (whole circuit at 2.5 ps, and the model): 72 |
-| gain | tt, ss_cold, ff_hot | 18.4, 21.9, 18.1: 58 |
-| model_cal | tt, ss_cold, ff_hot | 13.0, 14.5, 13.0 (leak decks, comparator-path deck, FSM around the model): 41 |
-| model_gain | tt, ss_cold, ff_hot | 13.0, 14.4, 12.2 (path deck, whole-circuit gain deck, model): 40 |
-| stability | tt, ss_cold, ff_hot | 7.4, 8.5, 8.2: 24 |
-| model | tt, ss_cold, ff_hot | 6.5, 7.3, 7.3 (path deck, model two-tone): 21 |
-| detector | tt | 14.6 |
-| current, startup, s22, fsm | | 3.8 for all |
-| planted faults (startup, degeneration, FSM) | | 522 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 5.9 to 6.4 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 92.9 |
+| function | tt, ss_cold, ff_hot | 15.8, 15.7, 15.6 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 47.1 |
+| twotone | tt, ss_cold, ff_hot | 5.8, 5.9, 5.7 (whole circuit at 2.5 ps, and the model): 17.4 |
+| gain | tt, ss_cold, ff_hot | 5.0, 5.1, 4.9: 15.0 |
+| model_cal | tt, ss_cold, ff_hot | 4.7, 4.7, 4.8 (leak decks, comparator-path deck, FSM around the model): 14.2 |
+| model_gain | tt, ss_cold, ff_hot | 3.5, 3.4, 3.4 (path deck, whole-circuit gain deck, model): 10.3 |
+| stability | tt, ss_cold, ff_hot | 3.5, 3.3, 2.9: 9.7 |
+| detector | tt | 6.2 |
+| model | tt, ss_cold, ff_hot | 1.8, 1.9, 1.9 (path deck, model two-tone): 5.6 |
+| current, fsm, s22, startup | | 0.8, 0.6, 0.2 and under 0.1: 1.6 |
+| planted faults (startup, degeneration, FSM) | | 186 s of wall time in all |
 
-The sign-off runs add up to 630 CPU minutes against the 360 aimed at, and `bash .ci/run` took
-97 min 1 s of wall time (644 CPU minutes of user and system time, `/usr/bin/time -v`) against the
-60 minutes aimed at; both are open in signoff/pending (cpu_budget). The three function runs, started
-first, ended 72 to 74 minutes in; the twotone runs, started 63 minutes in behind the cal, model
-and gain runs, ended the spec check at 88 minutes, and the planted faults took 9 more. Alone on
-the machine, the model bench at tt took 4.8 min (`signoff sim signoff/upmix.toml model --corner
-tt`, 285 s of user time) against 6.5 min in CI, so a run is about 1.35 times slower with eight
-sharing the machine. The function corners took about 1.6 times the 45 minutes of the earlier
-record, which also had up to eight runs sharing the machine; the cause of that difference was not
-measured.
+The sign-off runs add up to 220 CPU minutes against the 360 aimed at, and `bash .ci/run` took
+33 min 49 s of wall time (223 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+60 minutes aimed at. The spec check took 30 min 22 s: the three function runs and the first five
+cal samples start together, the cal samples follow five at a time, and the detector bench ends
+last. In a cal sample at ss_cold the comparator-path deck takes about 4 of its 6.3 minutes.
+An earlier clean-clone CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's
+trtol of 1, took 630 CPU minutes and 97 minutes of wall time; Design failures, "CI over its time"
+and "Steps rejected under gear and under XSPICE's trtol", give the causes and the cuts.
 `signoff sim signoff/upmix.toml BENCH --corner CORNER` runs one of these by itself.
 
 ## Ports of tx_top

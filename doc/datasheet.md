@@ -59,9 +59,9 @@ Each trim DAC steers 63 binary units between the two fold nodes of its cell, plu
 to the negative side, so code 32 is balanced and one code moves the equivalent offset by about
 1.1 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
 main cell's device lengths and finger widths, driven by 256 mV from an rppd divider of vdd, so the
-LSB follows the Gm stage and scales with vdd: the cal bench prints 0.82 to 0.98 mV at ss_cold,
-1.06 to 1.14 mV at tt and 1.27 to 1.41 mV at ff_hot over five mismatch samples each (`signoff sim
-signoff/upmix.toml cal --corner CORNER`, extracted core). The DAC reaches the fold nodes
+LSB follows the Gm stage and scales with vdd: the cal bench prints 0.79 to 0.92 mV at ss_cold,
+1.02 to 1.12 mV at tt and 1.28 to 1.36 mV at ff_hot over five mismatch samples each (`signoff sim
+signoff/upmix.toml cal --corner CORNER`, extracted core, clean-clone CI of commit 07e0e0b). The DAC reaches the fold nodes
 through 2.9 kohm with 0.49 pF to ground on its side, because its own code-dependent capacitance
 on the fold nodes otherwise leaks LO.
 

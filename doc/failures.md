@@ -466,6 +466,15 @@ against the 45 of the earlier record. After the cal bench's cut (its before-trim
 the leak run) a sample still takes 8.4 to 10.1 CPU minutes at this load. The README's run
 table now gives the CI's own times, and the miss stays in signoff/pending as cpu_budget.
 
+The larger cause was the integration, not the benches' length: under gear at reltol 1e-4, and
+with XSPICE's trtol of 1 in the function bench, the whole-circuit decks rejected about one step in
+three ("Steps rejected under gear and under XSPICE's trtol"). With those decks trapezoidal at
+reltol 1e-3, the clean-clone CI of commit 3202b4d took 36 min 34 s and 219 CPU minutes. The cal
+and function benches then gained the comparator-path deck at their own corner and seed, about 2 to
+4 minutes a cal sample under load, and the clean-clone CI of commit 07e0e0b took 33 min 49 s of
+wall time and 223 CPU minutes of user and system time (sign-off runs 220 by their file times),
+under both bars. cpu_budget left signoff/pending.
+
 ## Steps rejected under gear and under XSPICE's trtol
 
 Two causes made the whole-circuit runs cost more than their steps. Under gear at reltol 1e-4 and a
