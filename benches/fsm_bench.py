@@ -23,17 +23,14 @@ NOTE_LINES = 40
 TIME_LIMIT_US = 10.0
 
 # The detector in codes as model_cal printed it at tt (`signoff sim signoff/upmix.toml model_cal
-# --corner tt`, extracted core): the carrier moves 2.4436 mV peak at the tap a code on the narrower
-# axis, high gain saturates at 4.536 codes and low gain at 22.33, the gain step is 14.331 dB and the
-# dead zone 0.1064 codes^2 referred to high gain. That run integrated with gear at reltol 1e-4;
-# under the trapezoidal setting the benches now take (benches/txrun.py) model_cal printed 2.5422
-# mV a code, 4.224 and 21.546 codes, 14.627 dB and 0.095 codes^2 at tt. The cases and their listed
-# misses still stand on the gear run's figures.
-MV_PER_CODE = 2.4436
-SAT_HIGH_CODES = 4.536
-SAT_LOW_CODES = 22.33
-DEAD_ZONE_CODES2 = 0.1064
-GAIN_STEP = 10 ** (14.331 / 10)
+# --corner tt`, extracted core, trapezoidal setting of benches/txrun.py): the carrier moves 2.5422
+# mV peak at the tap a code on the narrower axis, high gain saturates at 4.224 codes and low gain
+# at 21.546, the gain step is 14.627 dB and the dead zone 0.095 codes^2 referred to high gain.
+MV_PER_CODE = 2.5422
+SAT_HIGH_CODES = 4.224
+SAT_LOW_CODES = 21.546
+DEAD_ZONE_CODES2 = 0.095
+GAIN_STEP = 10 ** (14.627 / 10)
 
 # A fine comparator for the integer targets: no saturation, and a dead zone of a twentieth of the
 # smallest level step between integer codes. A zero dead zone would leave exact ties to the

@@ -314,8 +314,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The fsm bench runs the FSM around the model's detector, with the circuit's figures in
        codes, and keeps the cases the window does not reach as listed misses.
      - fsm bench
-     - fixed in the bench: 0 failures and 48 listed misses over 245 cases, with model_cal's tt
-       figures in codes (`python3 benches/fsm_bench.py`)
+     - fixed in the bench: 0 failures and 49 listed misses over 245 cases, with model_cal's tt
+       figures in codes under the trapezoidal setting (`signoff sim signoff/upmix.toml fsm`)
    * - 30
      - With OIP3, calibration time and gain agreement on one model bench, a fault aimed at OIP3
        reruns the whole-circuit and calibration decks at three corners.

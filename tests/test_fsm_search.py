@@ -148,10 +148,10 @@ def test_case_parameters_put_the_null_where_asked():
                              complex(parameters["ai_re"], parameters["ai_im"]),
                              complex(parameters["aq_re"], parameters["aq_im"]))
     assert null == pytest.approx((40.4, 20.2))
-    # model_cal's tt figures in codes back in mV at 2.4436 mV a code: 4.536 codes and 0.1064 codes^2
-    assert parameters["sat_high"] == pytest.approx(11.084, abs=1e-3)
-    assert parameters["sat_low"] == pytest.approx(54.566, abs=1e-3)
-    assert parameters["dead_zone"] == pytest.approx(0.6353, abs=1e-4)
+    # model_cal's tt figures in codes back in mV at 2.5422 mV a code: 4.224 codes and 0.095 codes^2
+    assert parameters["sat_high"] == pytest.approx(10.738, abs=1e-3)
+    assert parameters["sat_low"] == pytest.approx(54.774, abs=1e-3)
+    assert parameters["dead_zone"] == pytest.approx(0.6140, abs=1e-4)
 
 
 def test_committed_miss_list_reads():

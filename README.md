@@ -48,7 +48,7 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 48.70 dBc (Q code 53 against the model's 54) | ss_cold | extracted core | `... function --corner ss_cold` |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 47.45 dBc (final codes 22 and 45, the model's) | ff_hot | extracted core | `... function --corner ff_hot` |
 | Final code error against the model's code | at most 1 LSB | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | all three | extracted core | `... function --corner CORNER` |
-| FSM self-checking bench, searches around the model's detector with model_cal's tt figures in codes | 0 failures | 0 failures over 245 cases, 48 listed misses (nulls beyond the detector's window, tests/cases/fsm_misses.txt) | none | logic and model | `... fsm` |
+| FSM self-checking bench, searches around the model's detector with model_cal's tt figures in codes | 0 failures | 0 failures over 245 cases, 49 listed misses (nulls beyond the detector's window, tests/cases/fsm_misses.txt) | none | logic and model | `... fsm` |
 | FSM reset test in Icarus | 0 failures | 0 failures | none | logic | `... fsm` |
 | Detector gain step (own row) | 12 to 16 dB | 14.63 dB | tt | schematic | `... detector --corner tt` |
 | Detector dead zone (own row) | at most 1 LSB squared | 0.62 LSB squared (1 LSB = 1 mV peak at the tap) | tt | schematic | `... detector --corner tt` |
