@@ -66,7 +66,8 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 | FSM slack and routing | see the specification | not built: no flow yet | | | |
 
 Every figure in the table was read from the run folders and report of the clean-clone CI of
-commit 07e0e0b on 2026-12-24 (`bash .ci/run` with an empty HOME); `signoff sim` with the command
+commit 4d2b810 on 2026-12-24 (`bash .ci/run` with an empty HOME), which gave the same figures as
+that of commit 07e0e0b apart from the FSM bench's 49 listed misses (48 under its earlier figures); `signoff sim` with the command
 in the Run column makes the same run alone. Source says where a figure comes from: schematic (transistor netlists, with estimated wire loads
 on the top-level nets), extracted (a drawn and extracted layout), extracted core (the whole circuit
 with the mixer core's C extraction and every other block's schematic) or model (the Verilog-A
@@ -103,30 +104,32 @@ sign-off is `make signoff`. CI is `bash .ci/run`. `make plots` remakes the datas
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of commit 07e0e0b on 2026-12-24 (`bash .ci/run` with
+Wall time of each run in the clean-clone CI of commit 4d2b810 on 2026-12-24 (`bash .ci/run` with
 an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run), so each is also the run's
 CPU minutes under the load of that run, read from the run folders' file times. Extracted core
 wherever a bench holds the mixer core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 5.9 to 6.4 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 92.9 |
-| function | tt, ss_cold, ff_hot | 15.8, 15.7, 15.6 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 47.1 |
-| twotone | tt, ss_cold, ff_hot | 5.8, 5.9, 5.7 (whole circuit at 2.5 ps, and the model): 17.4 |
-| gain | tt, ss_cold, ff_hot | 5.0, 5.1, 4.9: 15.0 |
-| model_cal | tt, ss_cold, ff_hot | 4.7, 4.7, 4.8 (leak decks, comparator-path deck, FSM around the model): 14.2 |
-| model_gain | tt, ss_cold, ff_hot | 3.5, 3.4, 3.4 (path deck, whole-circuit gain deck, model): 10.3 |
-| stability | tt, ss_cold, ff_hot | 3.5, 3.3, 2.9: 9.7 |
-| detector | tt | 6.2 |
-| model | tt, ss_cold, ff_hot | 1.8, 1.9, 1.9 (path deck, model two-tone): 5.6 |
-| current, fsm, s22, startup | | 0.8, 0.6, 0.2 and under 0.1: 1.6 |
-| planted faults (startup, degeneration, FSM) | | 186 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 5.7 to 6.3 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 90.8 |
+| function | tt, ss_cold, ff_hot | 15.0, 14.7, 15.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 44.7 |
+| twotone | tt, ss_cold, ff_hot | 5.3, 5.3, 5.2 (whole circuit at 2.5 ps, and the model): 15.8 |
+| model_cal | tt, ss_cold, ff_hot | 4.5, 4.4, 4.4 (leak decks, comparator-path deck, FSM around the model): 13.3 |
+| gain | tt, ss_cold, ff_hot | 4.3, 4.3, 4.2: 12.8 |
+| model_gain | tt, ss_cold, ff_hot | 3.0, 3.0, 2.9 (path deck, whole-circuit gain deck, model): 8.9 |
+| stability | tt, ss_cold, ff_hot | 2.9, 2.9, 2.6: 8.4 |
+| detector | tt | 5.9 |
+| model | tt, ss_cold, ff_hot | 1.6, 1.7, 1.6 (path deck, model two-tone): 4.9 |
+| current, fsm, s22, startup | | 0.7, 0.6, 0.2 and under 0.1: 1.5 |
+| planted faults (startup, degeneration, FSM) | | 191 s of wall time in all |
 
-The sign-off runs add up to 220 CPU minutes against the 360 aimed at, and `bash .ci/run` took
-33 min 49 s of wall time (223 CPU minutes of user and system time, `/usr/bin/time -v`) against the
-60 minutes aimed at. The spec check took 30 min 22 s: the three function runs and the first five
+The sign-off runs add up to 207 CPU minutes against the 360 aimed at, and `bash .ci/run` took
+32 min 20 s of wall time (212 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+60 minutes aimed at. The spec check took 28 min 52 s: the three function runs and the first five
 cal samples start together, the cal samples follow five at a time, and the detector bench ends
-last. In a cal sample at ss_cold the comparator-path deck takes about 4 of its 6.3 minutes.
+last. In a cal sample at ss_cold the comparator-path deck takes about 4 of its 6.2 minutes. The
+clean-clone CI of commit 07e0e0b, with the same benches but for the FSM bench's detector figures,
+took 33 min 49 s and 223 CPU minutes.
 An earlier clean-clone CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's
 trtol of 1, took 630 CPU minutes and 97 minutes of wall time; Design failures, "CI over its time"
 and "Steps rejected under gear and under XSPICE's trtol", give the causes and the cuts.

@@ -473,7 +473,8 @@ reltol 1e-3, the clean-clone CI of commit 3202b4d took 36 min 34 s and 219 CPU m
 and function benches then gained the comparator-path deck at their own corner and seed, about 2 to
 4 minutes a cal sample under load, and the clean-clone CI of commit 07e0e0b took 33 min 49 s of
 wall time and 223 CPU minutes of user and system time (sign-off runs 220 by their file times),
-under both bars. cpu_budget left signoff/pending.
+under both bars; that of commit 4d2b810 took 32 min 20 s and 212. cpu_budget left
+signoff/pending.
 
 ## Steps rejected under gear and under XSPICE's trtol
 
