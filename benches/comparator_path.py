@@ -84,23 +84,13 @@ def detector_figures(corner, per_code_mv):
         slope_low = post.small_signal_slope(low, 10 * scale_low)
         if slope_high <= 0 or slope_low <= 0:
             raise post.BenchError("the square-law output does not rise with the carrier")
-
-        # comparator threshold at the square-law output, as the block bench takes it
-        step = post.need(numbers, "trial_b_level_step_mv")
-        seen = post.need(numbers, "trial_b_input_mv")
-        if step > -1 or seen > 0:
-            raise post.BenchError("trial b did not lower the level as planned")
-        systematic = post.OFFSET_MEAN_MV + post.need(numbers, "pedestal_mv")
-        threshold = (3 * post.OFFSET_SIGMA_MV + abs(systematic) + abs(post.need(numbers, "droop_mv"))) / (seen / step)
+        threshold, _, _ = post.comparator_threshold(numbers)
     except post.BenchError as error:
         raise RunError(f"detector deck: {error}") from None
 
-    per_code2 = per_code_mv**2
+    sat_high, sat_low = post.saturation_levels(high, low, threshold / per_code_mv**2)
     return {"gain_step": slope_high / slope_low, "dead_zone": threshold / slope_high, "offset": 0.0,
-            "sat_high": min(post.saturation(post.local_slopes(high), threshold / per_code2), post.range_limit(high)),
-            "sat_low": min(post.saturation(post.local_slopes(low), threshold / (post.LOW_GAIN_POWER_RATIO * per_code2)),
-                           post.range_limit(low)),
-            "threshold_mv": threshold}
+            "sat_high": sat_high, "sat_low": sat_low, "threshold_mv": threshold}
 
 
 def carrier_per_code(leakage):

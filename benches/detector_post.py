@@ -123,6 +123,27 @@ def range_limit(points):
     return points[-1][0]
 
 
+def comparator_threshold(numbers):
+    """Comparator threshold moved from its input to the square-law output, in mV, with the
+    systematic offset at the input and the input change per level change."""
+    pedestal = need(numbers, "pedestal_mv")
+    droop = need(numbers, "droop_mv")
+    step = need(numbers, "trial_b_level_step_mv")
+    seen = need(numbers, "trial_b_input_mv")
+    if step > -1 or seen > 0:
+        raise BenchError("trial b did not lower the level as planned")
+    transfer = seen / step
+    systematic = OFFSET_MEAN_MV + pedestal
+    return (3 * OFFSET_SIGMA_MV + abs(systematic) + abs(droop)) / transfer, systematic, transfer
+
+
+def saturation_levels(high, low, threshold):
+    """Amplitudes at which high and low gain stop resolving one unit squared of change, or reach
+    the comparator's level limit. threshold is in mV per unit squared of high gain."""
+    return (min(saturation(local_slopes(high), threshold), range_limit(high)),
+            min(saturation(local_slopes(low), threshold / LOW_GAIN_POWER_RATIO), range_limit(low)))
+
+
 def decision(numbers, name, supply):
     value = need(numbers, name)
     if value > 0.8 * supply:
@@ -185,16 +206,7 @@ def figures(numbers, supply):
     out["slope_lo_mv_per_lsb2"] = slope_low
     out["gain_step_db"] = 10 * math.log10(slope_high / slope_low)
 
-    # comparator threshold, moved from its input to the square-law output
-    pedestal = need(numbers, "pedestal_mv")
-    droop = need(numbers, "droop_mv")
-    step = need(numbers, "trial_b_level_step_mv")
-    seen = need(numbers, "trial_b_input_mv")
-    if step > -1 or seen > 0:
-        raise BenchError("trial b did not lower the level as planned")
-    transfer = seen / step
-    systematic = OFFSET_MEAN_MV + pedestal
-    threshold = (3 * OFFSET_SIGMA_MV + abs(systematic) + abs(droop)) / transfer
+    threshold, systematic, transfer = comparator_threshold(numbers)
     out["offset_sigma_mv"] = OFFSET_SIGMA_MV
     out["offset_mean_mv"] = OFFSET_MEAN_MV
     out["systematic_mv"] = systematic
@@ -203,9 +215,7 @@ def figures(numbers, supply):
     out["dead_zone_lsb2"] = threshold / slope_high
     out["margin_0_to_1_mv"] = out["level_step_0_to_1_mv"] - threshold
     out["margin_1_to_1p4_mv"] = out["level_step_1_to_1p4_mv"] - threshold
-    out["sat_high_lsb"] = min(saturation(local_slopes(high), threshold), range_limit(high))
-    out["sat_low_lsb"] = min(saturation(local_slopes(low), threshold / LOW_GAIN_POWER_RATIO),
-                             range_limit(low))
+    out["sat_high_lsb"], out["sat_low_lsb"] = saturation_levels(high, low, threshold)
 
     out["cmrr_db"] = common_mode_rejection(numbers, 1e3 * (by_amplitude[5] - by_amplitude[0]))
     out["held_error_hi_mv"], out["held_error_lo_mv"] = held_errors(numbers)
