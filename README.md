@@ -123,9 +123,10 @@ wherever a bench holds the mixer core.
 | current, fsm, s22, startup | | 0.7, 0.6, 0.2 and under 0.1: 1.5 |
 | planted faults (startup, degeneration, FSM) | | 191 s of wall time in all |
 
-The sign-off runs add up to 207 CPU minutes against the 360 aimed at, and `bash .ci/run` took
+The sign-off runs add up to 207 CPU minutes against the plan's 360, and `bash .ci/run` took
 32 min 20 s of wall time (212 CPU minutes of user and system time, `/usr/bin/time -v`) against the
-60 minutes aimed at. The spec check took 28 min 52 s: the three function runs and the first five
+plan's 60 minutes and the specification's aim of 30, which stays open in signoff/pending
+(ci_time). The spec check took 28 min 52 s: the three function runs and the first five
 cal samples start together, the cal samples follow five at a time, and the detector bench ends
 last. In a cal sample at ss_cold the comparator-path deck takes about 4 of its 6.2 minutes. The
 clean-clone CI of commit 07e0e0b, with the same benches but for the FSM bench's detector figures,
