@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 GDS := build/gds/mixer_core.gds
 
-.PHONY: setup test function bench signoff ci fsm clean comparator-faults plots crossings model
+.PHONY: setup test function bench signoff ci fsm flow flow-missing-report clean comparator-faults plots crossings model
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -31,6 +31,17 @@ bench: setup $(GDS)
 fsm: setup
 	python3 benches/fsm_bench.py
 
+# the FSM through the stock OpenROAD flow in build/flow, timed at slow and fast with a 5 % derate
+flow:
+	python3 flow/run.py
+
+# the flow script on a copy of build/flow with the router's report removed; it must fail
+flow-missing-report:
+	rm -rf build/flow-missing-report
+	cp -r build/flow build/flow-missing-report
+	rm build/flow-missing-report/reports/ihp-sg13g2/cal_fsm/base/5_route_drc.rpt
+	! python3 flow/run.py --read build/flow-missing-report
+
 signoff: setup $(GDS)
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -49,10 +60,11 @@ CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_bcs,ff_passive_wcs
 crossings: setup $(GDS)
 	signoff sim crossings/upmix.toml gain current startup stability detector -j $(JOBS) --corner $(CROSSINGS)
 
-# datasheet plots from the gain and function runs at tt that `make bench` and `make function` leave
+# datasheet plots from the runs that `make signoff` leaves; RUN names them in each footnote
+RUN ?= make signoff
 plots: setup
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 doc/plots.py build/signoff/upmix.sim.gain/spec/gain/tt build/signoff/upmix.sim.function/spec/function/tt
+	python3 doc/plots.py build/signoff/upmix/spec "$(RUN)"
 
 .PHONY: layout layout-png
 # mixer core from the kit's PCells; every target that simulates the whole circuit needs it

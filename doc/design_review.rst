@@ -102,8 +102,10 @@ Status says what has been run on this design so far.
      - minor
      - The gain bench prints the peak drain voltage, and the datasheet states it.
      - gain bench at ff_hot
-     - printed: 1.56 V peak at ff_hot at the -4 dBm input, against a 1.32 V supply; the kit's
-       voltage rating has not been read against it
+     - printed: 1.834 V peak at ff_hot (1.754 at tt, 1.485 at ss_cold) over the compression
+       sweep up to five times the rated input, against a 1.32 V supply (gain bench, extracted
+       core, clean-clone CI of commit dc674f7); the kit's voltage rating has not been read
+       against it
    * - 11
      - The baseband may carry its rated signal during calibration. The detector is not selective,
        sees a sideband of about 126 LSB, saturates in both gains, every trial is undone and the

@@ -509,3 +509,20 @@ has. The detector deck takes trap at its own 5 ps ceiling; it saved no time ther
 kept for timestep failures on SG13G2, which none of these runs met at tt, nor any run of the
 next clean-clone CI at the three corners.
 
+
+## Carrier suppression stretch against the trim LSB
+
+After calibration the lowest of five mismatch samples gives 44.17, 41.32 and 42.92 dBc at tt,
+ss_cold and ff_hot (cal bench, extracted core, clean-clone CI of commit dc674f7), so 6 of 15
+samples miss the 45 dBc stretch. Carrier suppression is 20 log(126 mV / residual) at the rated
+input, so 45 dBc needs the equivalent offset after trim under 0.709 mV. With an LSB q on each
+axis and every decision right, the residual can reach half an LSB on both axes, q/sqrt(2), so the
+stretch needs q at most 1.0 mV at every corner and in every sample. The specification's 6-bit DAC
+of about plus or minus 32 mV sets q at 1.0 mV, and the plan lets it move with vdd to 1.1 mV at
+1.32 V and keeps at least 28 mV of range at 1.08 V (q at least 0.875 mV). The cal bench prints
+1.02 to 1.12 mV at tt and 1.28 to 1.36 mV at ff_hot, and the worst residuals there, 0.78 and
+0.90 mV, are what that quantisation allows. At ss_cold the LSB is 0.79 to 0.92 mV but one sample
+ends 1.08 mV off, one code from its best, where the detector's window and dead zone in codes
+decide. The stretch therefore needs an LSB held within 0.875 to 1.0 mV over supply, temperature
+and process, which the trim range and the detector's window in codes of the next issues set. No
+attempt at the stretch itself has been made; it stays in signoff/pending.
