@@ -526,3 +526,41 @@ ends 1.08 mV off, one code from its best, where the detector's window and dead z
 decide. The stretch therefore needs an LSB held within 0.875 to 1.0 mV over supply, temperature
 and process, which the trim range and the detector's window in codes of the next issues set. No
 attempt at the stretch itself has been made; it stays in signoff/pending.
+
+## Output return loss, three attempts
+
+The stretch row asks the output return loss better than -10 dB at 5.25 GHz. It read -7.99, -6.17
+and -9.19 dB at tt, ss_cold and ff_hot (s22 bench, extracted core, clean-clone CI of commit
+dc674f7). Each stage 2 inductor (1.2 nH, Q = 10) is about 400 ohm in parallel a side, and with the
+cascodes' output resistance and the detector tap the drains show 666, 748 and 590 ohm differential
+at tt, ss_cold and ff_hot (AC decks with the balun removed). The balun, built for 200 ohm, turns
+that into 21.5, 18.2 and 27.3 ohm at rf_out, and the cap_cmim corners detune the tank by about
+4 %, which adds 12 to 15 ohm of reactance there. Three changes to the output network were each
+run with the s22, gain, stability and current benches (`signoff sim signoff/upmix.toml BENCH
+--corner tt,ss_cold,ff_hot`, extracted core):
+
+| Attempt | s22, dB (tt, ss_cold, ff_hot) | Gain, dB | OP1dB, dBm |
+|---|---|---|---|
+| None | -7.99, -6.17, -9.19 | 9.25, 7.27, 7.11 | +1.72, -0.91, +2.77 |
+| 1: 358 ohm rppd across the stage 2 tank | -30.75, -15.86, -18.29 | 6.03, 4.54, 3.44 | -1.18, -3.54, at least -0.52 |
+| 2: 810 ohm across the tank, its capacitors 19.4 to 18.4 um | -13.86, -11.30, -12.69 | 7.84, 6.29, 5.29 | +0.51, -1.83, at least +1.31 |
+| 3: balun for 400 ohm (4.3 nH, 218 fF), 1.59 kohm across the tank, its capacitors 19.6 um | -28.91, -12.05, -13.01 | 8.92, 7.16, 6.30 | +0.87, -1.20, +1.21 |
+
+A resistor alone meets the row by throwing signal current away: attempt 1 loses 2.7 to 3.7 dB of
+gain and leaves 0.44 dB of margin at ff_hot. With the balun's ratio following the tank, the
+resistor only has to lower the tank's Q enough that the corner detuning stays inside -10 dB, so
+attempt 3 loses 0.33, 0.11 and 0.81 dB. It keeps the current at 23.86 mA and the largest tone
+after a kick at 27.4, 22.2 and 15.4 uV, and the mixer's headroom within 0.01 V of before. Its
+stage 2 drains swing further, 1.914, 1.620 and 1.959 V peak over the compression sweep.
+
+Attempt 3 was then run with the calibration. Its higher tank resistance raises the carrier at the
+tap by 31 %, from 2.54 to 3.32 mV a code at tt, so model_cal counts the detector's window at 3.24
+and 16.52 codes at tt against 4.22 and 21.55 before (3.89 and 19.44 at ff_hot, 4.96 and 23.30 at
+ss_cold). At tt the nominal null sits about 21 codes from the reset codes, beyond the low-gain
+window, so every I trial of the first pass is undone and the model's search leaves I at 32. The
+function bench at tt then ended 4 LSB from the model's code at 19.69 dBc, missing both function
+rows (`signoff sim signoff/upmix.toml model_cal --corner tt,ss_cold,ff_hot` and `... function
+--corner tt,ss_cold,ff_hot`, extracted core; ss_cold and ff_hot ended at 48.59 and 47.35 dBc).
+The detector's own rows, counted in millivolts at the tap, were unchanged (`... detector --corner
+tt`). Attempt 3 was therefore not taken: the output match waits for the detector's window in
+codes to widen, and the output network is as before.
