@@ -59,11 +59,11 @@ and fast cell corners itself with a 5 % derate. Source says where a figure comes
 (transistor netlists, with estimated wire loads on the top-level nets), extracted core (the whole
 circuit with the drawn mixer core's C extraction and every other block's schematic), model (the
 Verilog-A model, whose parameters each model bench fits from short block decks on the extracted
-core at its own corner), or the routed FSM. Every analog figure was read from the run folders of
-the clean-clone CI of commit dc674f7 on 2026-12-24 (`bash .ci/run` with an empty HOME), which gave
-the same figures as those of commits 07e0e0b and 4d2b810 apart from the fsm bench's listed misses
-(48 under its earlier detector figures in 07e0e0b). The flow figures come from
-`signoff sim signoff/upmix.toml flow`. The rows still open are listed, each with its reason, in
+core at its own corner), or the routed FSM. Every figure was read from the run folders of the
+clean-clone CI of commit 454c815 on 2026-12-24 (`bash .ci/run` with an empty HOME), in which both
+configurations ended SIGNOFF PASS. Its analog figures are the same as those of the clean-clone CIs
+of commits dc674f7 and 4d2b810, and of 07e0e0b apart from the fsm bench's listed misses (48 under
+its earlier detector figures there). The rows still open are listed, each with its reason, in
 signoff/pending, which CI prints.
 
 ## Tools
@@ -96,33 +96,34 @@ datasheet's plots (it installs matplotlib) from the run folders that `make signo
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of commit 4d2b810 on 2026-12-24 (`bash .ci/run` with
-an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run), so each is also the run's
-CPU minutes under the load of that run, read from the run folders' file times. Extracted core
-wherever a bench holds the mixer core.
+Wall time of each run in the clean-clone CI of commit 454c815 on 2026-12-24 (`bash .ci/run` with
+an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run, the flow on one core), so
+each is also the run's CPU minutes under the load of that run, read from the run folders' file
+times. Extracted core wherever a bench holds the mixer core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 5.7 to 6.3 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 90.8 |
-| function | tt, ss_cold, ff_hot | 15.0, 14.7, 15.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 44.7 |
-| twotone | tt, ss_cold, ff_hot | 5.3, 5.3, 5.2 (whole circuit at 2.5 ps, and the model): 15.8 |
-| model_cal | tt, ss_cold, ff_hot | 4.5, 4.4, 4.4 (leak decks, comparator-path deck, FSM around the model): 13.3 |
-| gain | tt, ss_cold, ff_hot | 4.3, 4.3, 4.2: 12.8 |
-| model_gain | tt, ss_cold, ff_hot | 3.0, 3.0, 2.9 (path deck, whole-circuit gain deck, model): 8.9 |
-| stability | tt, ss_cold, ff_hot | 2.9, 2.9, 2.6: 8.4 |
-| detector | tt | 5.9 |
-| model | tt, ss_cold, ff_hot | 1.6, 1.7, 1.6 (path deck, model two-tone): 4.9 |
-| current, fsm, s22, startup | | 0.7, 0.6, 0.2 and under 0.1: 1.5 |
-| planted faults (startup, degeneration, FSM) | | 191 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 6.1 to 7.1 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 96.9 |
+| function | tt, ss_cold, ff_hot | 16.4, 15.9, 16.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 48.3 |
+| twotone | tt, ss_cold, ff_hot | 6.2, 6.1, 6.0 (whole circuit at 2.5 ps, and the model): 18.3 |
+| gain | tt, ss_cold, ff_hot | 5.1, 5.3, 5.0: 15.4 |
+| model_cal | tt, ss_cold, ff_hot | 4.9, 4.9, 4.7 (leak decks, comparator-path deck, FSM around the model): 14.5 |
+| model_gain | tt, ss_cold, ff_hot | 3.5, 3.6, 3.5 (path deck, whole-circuit gain deck, model): 10.6 |
+| stability | tt, ss_cold, ff_hot | 3.6, 3.6, 3.3: 10.5 |
+| detector | tt | 6.4 |
+| model | tt, ss_cold, ff_hot | 1.9, 1.9, 1.8 (path deck, model two-tone): 5.6 |
+| flow | one run, no corners | 5.2 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
+| current, fsm, s22, startup | | 0.8, 0.7, 0.2 and under 0.1: 1.8 |
+| planted faults (startup, degeneration, FSM) | | 190 s of wall time in all |
 
-The sign-off runs add up to 207 CPU minutes against the plan's 360, and `bash .ci/run` took
-32 min 20 s of wall time (212 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+The sign-off runs add up to 234 CPU minutes against the plan's 360, and `bash .ci/run` took
+35 min 9 s of wall time (238 CPU minutes of user and system time, `/usr/bin/time -v`) against the
 plan's 60 minutes and the specification's aim of 30, which stays open in signoff/pending
-(ci_time). The spec check took 28 min 52 s: the three function runs and the first five
-cal samples start together, the cal samples follow five at a time, and the detector bench ends
-last. In a cal sample at ss_cold the comparator-path deck takes about 4 of its 6.2 minutes. The
-clean-clone CI of commit 07e0e0b, with the same benches but for the FSM bench's detector figures,
-took 33 min 49 s and 223 CPU minutes.
+(ci_time). The spec check took 31 min 40 s: the three function runs and the five tt cal samples
+start together, the other cal samples follow five at a time, and the detector and twotone benches
+end last. Each bench took 7 to 25 % longer than in the clean-clone CI of commit 4d2b810 (32 min
+20 s, 207 CPU minutes of sign-off runs, without the flow), the benches that start later the more;
+the cause was not traced. Alone the flow bench takes 5.0 minutes.
 An earlier clean-clone CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's
 trtol of 1, took 630 CPU minutes and 97 minutes of wall time; Design failures, "CI over its time"
 and "Steps rejected under gear and under XSPICE's trtol", give the causes and the cuts.

@@ -16,7 +16,8 @@ mixer core's C extraction and every other block's schematic (transistors with th
 areas, and estimated wire loads on the top-level nets). "Schematic" is a block without the mixer
 core. "Model" is the Verilog-A model (model/upmix_tx.va), whose parameters each model bench fits
 from short block decks on the extracted core at its own corner. Unless a figure says otherwise it
-comes from the clean-clone CI of commit dc674f7 (`bash .ci/run` with an empty HOME), and
+comes from the clean-clone CI of commit 454c815 (`bash .ci/run` with an empty HOME), whose analog
+figures are the same as those of the clean-clone CI of commit dc674f7, and
 `signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
 
 ## Block diagram
@@ -230,8 +231,9 @@ leaves of at most 8, and repairs timing again with the tree in place. flow/cal_f
 budget counts from the falling edge, because the comparator strobes on cmp_clk, which rises from
 that edge. rst_n keeps a bound of half a period to the reset synchroniser and no hold check.
 
-flow/sta.tcl times the routed block on the flow's own extraction at each corner with a 5 % derate,
-early and late, on cell and net delays, with recovery and removal counted. The detailed router's
+flow/sta.tcl times the routed block at each corner with a 5 % derate, early and late, on cell and
+net delays, with recovery and removal counted. Both corners read the flow's one extraction
+(OpenRCX with the platform's rules), so the wires are not taken at their own slow and fast RC. The detailed router's
 and the antenna checker's last counts and the kit's full KLayout DRC deck (run_drc.py, density
 rules apart) give the violations. A missing report or a line it cannot read stops the script with
 exit 1.

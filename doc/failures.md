@@ -476,6 +476,15 @@ wall time and 223 CPU minutes of user and system time (sign-off runs 220 by thei
 under both bars; that of commit 4d2b810 took 32 min 20 s and 212. cpu_budget left
 signoff/pending.
 
+Those three cuts (the before-trim carrier from the leak run, the trapezoidal setting, and the
+comparator-path deck stopped after the last figure the benches read) are the attempts at the
+specification's aim of 30 minutes. With the FSM's flow added, the clean-clone CI of commit 454c815
+took 35 min 9 s and 238 CPU minutes, 234 of them in sign-off runs. Even packed perfectly on eight
+cores, 234 CPU minutes take 29.3 minutes, and the planted faults follow the spec check for another
+3.2, so the aim is out of reach with the present benches. The largest share is the
+comparator-path deck, about 4 of each cal sample's 6 to 7 minutes and 21 runs in all, which the
+rework of the detector replaces; ci_time stays in signoff/pending.
+
 ## Steps rejected under gear and under XSPICE's trtol
 
 Two causes made the whole-circuit runs cost more than their steps. Under gear at reltol 1e-4 and a
