@@ -7,9 +7,9 @@ and RUN names that run in each plot's footnote. The plots are written to doc/.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import matplotlib
 import numpy as np
@@ -22,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.cal import TRANSMIT_WINDOW  # noqa: E402
 from benches.gain_post import SWEEP_SCALES, SWEEP_TONE  # noqa: E402
 from benches.model_gain import rated_gain  # noqa: E402
+from upmix.benchlog import printed_value  # noqa: E402
 from upmix.linearity import output_p1db  # noqa: E402
 from upmix.spectrum import measure_tones  # noqa: E402
 from upmix.transmit import BASEBAND_FREQUENCY, LO_FREQUENCY, RATED_AVAILABLE_DBM, measure_transmit  # noqa: E402
@@ -43,10 +44,7 @@ def save(figure, name):
 
 
 def printed(log, name):
-    match = re.search(rf"^{name} = (\S+)$", log.read_text(), flags=re.MULTILINE)
-    if not match:
-        raise SystemExit(f"{log}: no {name}")
-    return float(match[1])
+    return printed_value(log.read_text(), name)
 
 
 def compression(spec, run):
@@ -147,8 +145,8 @@ def model_against_transistors(spec, run):
     model, transistors = [], []
     for corner in CORNERS:
         folder = spec / "model_gain" / corner
-        model.append(rated_gain(Folder(folder), "model_rated"))
-        transistors.append(rated_gain(Folder(folder), "transistor_rated"))
+        model.append(rated_gain(SimpleNamespace(folder=folder), "model_rated"))
+        transistors.append(rated_gain(SimpleNamespace(folder=folder), "transistor_rated"))
     figure, axis = plt.subplots(figsize=(5, 3.2))
     place = np.arange(len(CORNERS))
     axis.bar(place - 0.18, transistors, 0.36, label="transistors, extracted mixer core")
@@ -163,13 +161,6 @@ def model_against_transistors(spec, run):
     axis.legend(fontsize=7, loc="upper right", title="model minus transistors above each pair", title_fontsize=6)
     footnote(figure, "model_gain bench, extracted mixer core", run)
     save(figure, "model_gain.png")
-
-
-class Folder:
-    """What rated_gain needs of a corner: its run folder."""
-
-    def __init__(self, folder):
-        self.folder = folder
 
 
 if __name__ == "__main__":

@@ -12,10 +12,25 @@ ROOT = Path(__file__).resolve().parents[1]
 BASE = Path("ihp-sg13g2") / "cal_fsm" / "base"
 
 
+def write_lyrdb(path, categories):
+    items = "".join(f"  <item><category>'{name}'</category><cell>cal_fsm</cell>"
+                    f"<values><value>box: (0,0;1,1)</value></values></item>\n" for name in categories)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <categories/>\n'
+                    f" <items>\n{items} </items>\n</report-database>\n")
+
+
 @pytest.fixture
 def work(tmp_path):
     folder = tmp_path / "flow"
     shutil.copytree(CASES / "flow_run", folder)
+    items = {"drc": [], "density": []}
+    for line in (CASES / "flow_drc_items.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            kind, category = line.split()
+            items[kind].append(category)
+    write_lyrdb(folder / "drc" / "6_final_cal_fsm_full.lyrdb", items["drc"])
+    write_lyrdb(folder / "density" / "6_final_cal_fsm_density.lyrdb", items["density"])
     return folder
 
 

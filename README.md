@@ -25,34 +25,36 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
 ## Results
 
-Every locked row of the specification, with its value at each corner and its source. Runs are
-`signoff sim signoff/upmix.toml BENCH --corner CORNER`, with the bench named in the Row column; the
-datasheet (doc/datasheet.md) gives the project's own rows beside these, with their plots.
+Every locked row of the specification, with its value at each corner, its source and its run.
+Every figure was read from the clean-clone CI of commit 454c815, and the Run column gives the bench
+and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`, which makes the same run
+alone. The datasheet (doc/datasheet.md) gives the project's own rows beside these, with their
+plots.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| function_typ, function (function) | at least 35 dBc | 48.41 dBc | 48.70 dBc | 47.45 dBc | extracted core, FSM in d_cosim |
-| final_code_error (function) | at most 1 LSB | 0 | 1 | 0 | extracted core against the model |
-| carrier_suppression, 5 samples (cal) | at least 35 dBc | 44.17 to 47.05 dBc | 41.32 to 56.59 dBc | 42.92 to 52.68 dBc | extracted core |
-| carrier_suppression_stretch, 5 samples (cal) | at least 45 dBc, stretch | unmet, lowest 44.17 | unmet, lowest 41.32 | unmet, lowest 42.92 | extracted core |
-| carrier_suppression_before_trim, 5 samples (cal) | printed | 17.81 to 28.18 dBc | 17.19 to 29.68 dBc | 18.31 to 30.32 dBc | extracted core |
-| offset_before_trim, 5 samples (cal) | printed | 4.92 to 16.21 mV | 4.14 to 17.42 mV | 3.84 to 15.30 mV | extracted core |
-| offset_after_trim, 5 samples (cal) | printed | 0.56 to 0.78 mV | 0.19 to 1.08 mV | 0.29 to 0.90 mV | extracted core |
-| sideband_rejection, 5 samples (cal) | at least 28 dB | 49.03 to 70.57 dB | 48.01 to 66.58 dB | 48.77 to 62.25 dB | extracted core |
-| calibration_time (model_cal) | at most 10 us | 7.83 us | 7.83 us | 8.07 us | model with the FSM in d_cosim |
-| conversion_gain (gain) | at least 3 dB | 9.25 dB | 7.27 dB | 7.11 dB | extracted core |
-| output_p1db (gain) | at least -4 dBm | +1.72 dBm | -0.91 dBm | +2.77 dBm | extracted core |
-| supply_current (current) | at most 26 mA | 23.86 mA | | | extracted core |
-| output_return_loss (s22) | better than -10 dB, stretch | unmet, -7.99 dB | unmet, -6.17 dB | unmet, -9.19 dB | extracted core |
-| oip3 (model) | at least +4 dBm | 11.48 dBm | 8.69 dBm | 12.23 dBm | model |
-| model_gain_agreement (model_gain) | at most 1 dB | 0.34 dB | 0.68 dB | 0.01 dB | model and extracted core |
-| bias_startup (startup) | 0.9 to 1.1 | 1.000 at -20 and 85 C | | | schematic |
-| stability (stability) | at most 1 mV | 17.8 uV | 14.3 uV | 13.0 uV | extracted core |
-| fsm_bench (fsm) | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model |
-| fsm_reset (fsm) | 0 failures | 0 | | | logic, Icarus |
-| fsm_setup_slack (flow) | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM |
-| fsm_hold_slack (flow) | at least 0 ns | 0.128 ns, worst of slow and fast | | | routed FSM |
-| fsm_route_violations (flow) | 0 | 0 | | | routed FSM |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| function_typ, function | at least 35 dBc | 48.41 dBc | 48.70 dBc | 47.45 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
+| final_code_error | at most 1 LSB | 0 | 1 | 0 | extracted core against the model | `function --corner CORNER` |
+| carrier_suppression, 5 samples | at least 35 dBc | 44.17 to 47.05 dBc | 41.32 to 56.59 dBc | 42.92 to 52.68 dBc | extracted core | `cal --corner CORNER` |
+| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 44.17 | unmet, lowest 41.32 | unmet, lowest 42.92 | extracted core | `cal --corner CORNER` |
+| carrier_suppression_before_trim, 5 samples | printed | 17.81 to 28.18 dBc | 17.19 to 29.68 dBc | 18.31 to 30.32 dBc | extracted core | `cal --corner CORNER` |
+| offset_before_trim, 5 samples | printed | 4.92 to 16.21 mV | 4.14 to 17.42 mV | 3.84 to 15.30 mV | extracted core | `cal --corner CORNER` |
+| offset_after_trim, 5 samples | printed | 0.56 to 0.78 mV | 0.19 to 1.08 mV | 0.29 to 0.90 mV | extracted core | `cal --corner CORNER` |
+| sideband_rejection, 5 samples | at least 28 dB | 49.03 to 70.57 dB | 48.01 to 66.58 dB | 48.77 to 62.25 dB | extracted core | `cal --corner CORNER` |
+| calibration_time | at most 10 us | 7.83 us | 7.83 us | 8.07 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
+| conversion_gain | at least 3 dB | 9.25 dB | 7.27 dB | 7.11 dB | extracted core | `gain --corner CORNER` |
+| output_p1db | at least -4 dBm | +1.72 dBm | -0.91 dBm | +2.77 dBm | extracted core | `gain --corner CORNER` |
+| supply_current | at most 26 mA | 23.86 mA | | | extracted core | `current --corner tt` |
+| output_return_loss | better than -10 dB, stretch | unmet, -7.99 dB | unmet, -6.17 dB | unmet, -9.19 dB | extracted core | `s22 --corner CORNER` |
+| oip3 | at least +4 dBm | 11.48 dBm | 8.69 dBm | 12.23 dBm | model | `model --corner CORNER` |
+| model_gain_agreement | at most 1 dB | 0.34 dB | 0.68 dB | 0.01 dB | model and extracted core | `model_gain --corner CORNER` |
+| bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | | | schematic | `startup --corner tt` |
+| stability | at most 1 mV | 17.8 uV | 14.3 uV | 13.0 uV | extracted core | `stability --corner CORNER` |
+| fsm_bench | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | `fsm` |
+| fsm_reset | 0 failures | 0 | | | logic, Icarus | `fsm` |
+| fsm_setup_slack | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM | `flow` |
+| fsm_hold_slack | at least 0 ns | 0.128 ns, worst of slow and fast | | | routed FSM | `flow` |
+| fsm_route_violations | 0 | 0 | | | routed FSM | `flow` |
 
 The FSM and flow rows run once, with no analog corner; the flow times the routed block at the slow
 and fast cell corners itself with a 5 % derate. Source says where a figure comes from: schematic
