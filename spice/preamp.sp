@@ -18,16 +18,18 @@ xk1_p d1_p vdd k1_p vss sg13_lv_nmos w=32u l=0.13u ng=8
 xk1_n d1_n vdd k1_n vss sg13_lv_nmos w=32u l=0.13u ng=8
 xl1_p vdd d1_p inductor l=2n
 xl1_n vdd d1_n inductor l=2n
-* tuning to 5.25 GHz and a low-Q load for gain near 2. The tuning capacitor is split in two
+* a low-Q load for gain near 2, peaking near 5.3 GHz at tt so that cap_cmim 10 % high or low
+* costs the 5.26 to 5.30 GHz band about the same (peaked at 5.15 GHz, it lost 1.5 dB at cap wcs).
+* The tuning capacitor is split in two
 * of twice the value with a resistor from the middle to vss: the differential carrier sees the
 * same capacitance and never the resistor, while the common mode, which the differential
 * capacitor left tuned only by parasitics near 8.3 GHz, sees a low-Q load
-xc1p d1_p cm1 cap_cmim w=13.7u l=13.7u
-xc1n d1_n cm1 cap_cmim w=13.7u l=13.7u
+xc1p d1_p cm1 cap_cmim w=12.9u l=12.9u
+xc1n d1_n cm1 cap_cmim w=12.9u l=12.9u
 xrcm1 cm1 vss vss rppd w=5u l=2u ; 118 ohm, near the split capacitors' reactance at 8.3 GHz
 xr1 d1_p d1_n vss rppd w=2u l=12u
 
-* stage 2, about 7 mA a side at every corner
+* stage 2, 7 mA a side at tt, 5.5 to 9.4 mA over the corners and crossings
 xcb_p d1_p g2_p cap_cmim w=20u l=20u
 xcb_n d1_n g2_n cap_cmim w=20u l=20u
 xrb_p ibn g2_p vss rppd w=0.5u l=20u

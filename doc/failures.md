@@ -345,15 +345,52 @@ FSM fails all 4538 cases on it).
 ## Gain and P1dB at the crossings
 
 The first run of the crossings outside CI (`make crossings JOBS=3`, extracted core) missed two
-rows. At ff_passive_wcs (ff transistors at 1.32 V and 85 C with res and cap wcs) the gain is
+rows. At ff_passive_wcs (ff transistors at 1.32 V and 85 C with res and cap wcs) the gain was
 2.12 dB and the output P1dB -4.64 dBm, against 7.00 dB and above +2.92 dBm at ff_hot, which
-differs from it only in the passives; stage 2 runs 5.82 mA a side there against 7.50, since the
-threshold-referenced current falls as rppd rises, and M1 is 0.19 V short of saturation at the
--4 dBm input. At ss_hot (ss, 1.08 V, 85 C) the output P1dB is -5.04 dBm, with the tails 0.13 V
-and the fold sinks 0.14 V short of saturation at that input. How much of the ff_passive_wcs loss
-comes from the tanks tuned off 5.25 GHz by cap wcs, and how much from the lower stage 2 current,
-has not been separated yet; the crossings stay open in signoff/pending until both rows hold.
+differs from it only in the passives. At ss_hot (ss, 1.08 V, 85 C) the output P1dB was -5.04 dBm,
+with the tails 0.13 V and the fold sinks 0.14 V short of saturation at the -4 dBm input.
 
+Run again under the gain deck's trapezoidal setting, ff_passive_wcs gave 2.88 dB and -4.78 dBm.
+One run each separated the passives (`signoff sim` of the gain bench at ff_hot with one passive
+moved, extracted core):
+
+| ff, 1.32 V, 85 C | Gain, dB | Output P1dB, dBm | Stage 2, mA a side |
+|---|---|---|---|
+| res and cap bcs (ff_hot) | 7.11 | +2.77 | 7.50 |
+| res wcs, cap bcs | 4.99 | -2.26 | 5.82 |
+| res bcs, cap wcs | 5.12 | above +0.71 | 7.50 |
+| res and cap wcs (ff_passive_wcs) | 2.88 | -4.78 | 5.82 |
+
+Each passive costs about 2 dB. The resistors act through the bias: the preamplifier's reference
+was a threshold over an rppd, so both stages lost 22 % of their current at rppd wcs, while stage 2
+drives the balun's fixed 50 ohm and gains nothing from the higher rppd. The capacitors act
+through stage 1's tank, the highest-Q of the four, which peaked at 5.15 GHz at tt and so sat on
+its falling slope at the 5.26 to 5.30 GHz band once cap_cmim rose. A small-signal deck from the
+mixer output to rf_out showed the same split at all eight corners in seconds a run, and a third
+cause: over temperature, the gm of the stages at a fixed current and the Q of the coils both fall
+at 85 C, so the hot crossings were the low ones (62.0 to 62.9 dB ohm at ss_hot, ff_low and
+ff_passive_wcs against 71.5 at ff_cold).
+
+The fix takes half of the preamplifier's reference from the constant-gm core, whose current rises
+at 85 C and with low rppd, and half from the threshold-referenced loop, which keeps stage 2 near
+5.5 mA a side at ss_cold for its P1dB; and stage 1's tuning capacitors go from 13.7 to 12.9 um,
+so that its tank peaks near 5.3 GHz at tt and cap_cmim 10 % off either way costs about the same.
+A constant-gm loop of the stages' own 0.13 um devices was tried first and dropped: far from the
+square law its gm still spread 1.70 to 2.35 mS over the corners at fixed rppd, and its second
+device had too little drain voltage at 1.08 V. Figures after the fix are in the datasheet's
+crossings table.
+
+## Gain spread under mismatch
+
+The cal bench's five samples spread plus or minus 0.55, 0.85 and 0.47 dB in gain at tt, ss_cold
+and ff_hot. The Gm cell's transconductance alone (`signoff sim signoff/mixer_core.toml gm
+--samples 5 --corner tt`, extracted core) spread 0.505 to 0.585 mS with its tail current, 0.462
+to 0.550 mA, and the preamplifier's small-signal gain only plus or minus 0.24 dB. The tails follow
+the bias block, whose constant-gm core and output mirrors were 4 to 16 um2 devices: their mismatch
+moved every current of the circuit together. With the core and every mirror of its two lines
+drawn at twice the width and length (the same W/L, four times the area), the same samples give
+0.491 to 0.515 mA and 0.529 to 0.550 mS, and the gain bench's five samples at tt give 9.20 to 9.57
+dB (`signoff sim signoff/upmix.toml gain --samples 5 --corner tt`, extracted core).
 
 ## Comparator fault copies without the drawn core
 
