@@ -1,46 +1,58 @@
 * 6-bit current-steering trim DAC, offset binary, full scale from a replica Gm cell
 .subckt trim_dac fold_p fold_n cn0 cn1 cn2 cn3 cn4 cn5 ibp vdd vss
 
-* replica input, 256 mV apart around 0.2 V from a divider of vdd (0.273 and 0.060 of vdd);
-* eight times the 32 mV full scale keeps the subtracted difference at 0.4 of the smaller
-* replica current, so a mirror error is multiplied by 2.5 and not by 6
-xrd1 vdd rep_h vss rppd w=0.5u l=134.7u
-xrd2 rep_h rep_l vss rppd w=0.5u l=39.6u
-xrd3 rep_l vss vss rppd w=0.5u l=11.1u
+* replica input, 256 mV apart at 1.2 V from a divider of vdd (0.292 and 0.079 of vdd). The pair is
+* centred on 0.2 V at 1.08 V, the main cell's input common mode, where its tails come nearest to
+* triode; a centre at 0.2 V at 1.2 V left the replica's tails 20 mV roomier than the main ones at
+* 1.08 V
+xrd1 vdd rep_h vss rppd w=0.5u l=131.3u
+xrd2 rep_h rep_l vss rppd w=0.5u l=39.55u
+xrd3 rep_l vss vss rppd w=0.5u l=14.56u
 
-* replica Gm cell at a fifth of the main cell, every device with the main cell's length and
-* finger width so that it follows the main cell over corners: tails 100/0.5 from a 50/0.5 diode,
-* at the main tails' current density (main 528/0.5 from 50/0.5), M1 two 2.5 um fingers of the
-* main ten
-xdp ibp ibp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
-xt_h s_h ibp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
-xt_l s_l ibp vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20
+* replica Gm cell at a fifth of the main one: M1 two 2.5 um fingers of the main ten, tails 2.1x
+* the 50 uA reference. The tails are 2 um long against the main 0.5 um (same W/L): at this drive
+* one replica tail runs in triode and the other saturated, and the longer device weighs the two
+* so that the LSB follows the main cell best over the corners and crossings (0.5, 1, 1.5, 2 and
+* 3 um tried on the trim_range bench)
+xdp ibp ibp vdd vdd sg13_lv_pmos w=200u l=2u ng=40
+xt_h s_h ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
+xt_l s_l ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
 xm1_h d_h rep_h s_h s_h sg13_lv_pmos w=5u l=0.3u ng=2
 xm1_l ref rep_l s_l s_l sg13_lv_pmos w=5u l=0.3u ng=2
-* triode degeneration: the main 5.3/0.3 scaled by length, not width; scaled by width (0.92 um
-* against the main's earlier 4.6) the device drifted from the main one by 10 % between ss_cold
-* and ff_hot
-xm2_h s_h rep_h mid s_h sg13_lv_pmos w=5.3u l=1.5u ng=1
-xm2_l mid rep_l s_l s_l sg13_lv_pmos w=5.3u l=1.5u ng=1
 
-* the difference of the two replica currents is the full-scale reference. The subtracting
-* mirror and the reference diode run at one current density (128/2 at about 76 uA against
-* 50/2 at 30 uA at tt), so the mirror's drain sits within 40 mV of its diode at every corner;
-* a 6/2 mirror sat 0.5 V away, half in triode, and the LSB spread 0.6 to 2.4 mV over corners
-xda d_h d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
-xma ref d_h vss vss sg13_lv_nmos w=128u l=2u ng=32
-* 100 units: 1.06 to 1.14 mV LSB at tt (0.82 to 0.97 mV at ss_cold, 1.27 to 1.41 mV at ff_hot,
-* over the cal bench's five samples; about plus or minus 27 mV of range at 1.08 V)
-xdr ref ref vss vss sg13_lv_nmos w=50u l=2u ng=100
+* triode degeneration, five copies of the main 5.3/0.3 device in series on each side, so that
+* the replica keeps the short device's behaviour over corners (one 5.3/1.5 device did not)
+xm2_h0 s_h rep_h h1 s_h sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_h1 h1 rep_h h2 s_h sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_h2 h2 rep_h h3 s_h sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_h3 h3 rep_h h4 s_h sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_h4 h4 rep_h mid s_h sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_l0 mid rep_l l1 s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_l1 l1 rep_l l2 s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_l2 l2 rep_l l3 s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_l3 l3 rep_l l4 s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
+xm2_l4 l4 rep_l s_l s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
 
-* binary units, 1/100 of the reference diode each; the fixed unit makes code 32 balanced
-xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
-xu1 n1 ref vss vss sg13_lv_nmos w=1u l=2u ng=2
-xu2 n2 ref vss vss sg13_lv_nmos w=2u l=2u ng=4
-xu3 n3 ref vss vss sg13_lv_nmos w=4u l=2u ng=8
-xu4 n4 ref vss vss sg13_lv_nmos w=8u l=2u ng=16
-xu5 n5 ref vss vss sg13_lv_nmos w=16u l=2u ng=32
-xuf out_n ref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+* the difference of the two replica currents is the full-scale reference. The subtracting mirror
+* and the reference diode run at one current density, so the mirror's drain sits near its diode.
+* Every NMOS here is 16 um long: at 2 um the units ran up to 16 % above the reference diode
+* wherever the fold nodes sat far from its Vgs, and the mirror 5 % off (operating points of the
+* trim_range deck over the corners and crossings, schematic)
+xda d_h d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
+xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
+* 88 units: LSB 1.05 to 1.22 mV at tt, 0.93 to 1.15 at ss_cold and 1.31 to 1.44 at ff_hot over the
+* five mismatch samples, at least 28.5 mV of range at the crossings (extracted core; signoff sim
+* signoff/upmix.toml trim_range, and crossings/upmix.toml for the crossings)
+xdr ref ref vss vss sg13_lv_nmos w=44u l=16u ng=88
+
+* binary units, 1/88 of the reference diode each; the fixed unit makes code 32 balanced
+xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+xu1 n1 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
+xu2 n2 ref vss vss sg13_lv_nmos w=2u l=16u ng=4
+xu3 n3 ref vss vss sg13_lv_nmos w=4u l=16u ng=8
+xu4 n4 ref vss vss sg13_lv_nmos w=8u l=16u ng=16
+xu5 n5 ref vss vss sg13_lv_nmos w=16u l=16u ng=32
+xuf out_n ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 
 * bit inverters, the inputs arrive inverted from the top-level buffers
 xi0p c0 cn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
