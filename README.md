@@ -19,8 +19,8 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
           └────▲─────┘ └───▲──────┘          └────────────┬───────────────▲────────────┘
                │ code_i    │ code_q                    cmp_lower      det_en, det_gain,
                └───────────┴──────────── cal_fsm (SystemVerilog) ◄──────┘ det_track, det_swap, cmp_clk
- bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up, and a threshold-referenced
- current for the preamplifier; feeds every block as currents
+ bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up, and a preamplifier
+ reference half from the core and half threshold-referenced; feeds every block as currents
 ```
 
 ## Results
@@ -116,6 +116,7 @@ times. Extracted core wherever a bench holds the mixer core.
 | model | tt, ss_cold, ff_hot | 1.9, 1.9, 1.8 (path deck, model two-tone): 5.6 |
 | flow | one run, no corners | 5.2 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
 | current, fsm, s22, startup | | 0.8, 0.7, 0.2 and under 0.1: 1.8 |
+| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | about 0.15 a run (operating points of the I cell with its DAC): 2.2 |
 | planted faults (startup, degeneration, FSM) | | 190 s of wall time in all |
 
 The sign-off runs add up to 234 CPU minutes against the plan's 360, and `bash .ci/run` took

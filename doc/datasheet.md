@@ -34,8 +34,8 @@ figures are the same as those of the clean-clone CI of commit dc674f7, and
           └────▲─────┘ └───▲──────┘          └────────────┬───────────────▲────────────┘
                │ code_i    │ code_q                    cmp_lower      det_en, det_gain,
                └───────────┴──────────── cal_fsm (SystemVerilog) ◄──────┘ det_track, det_swap, cmp_clk
- bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up, and a threshold-referenced
- current for the preamplifier; feeds every block as currents
+ bias: constant-gm core with rppd, wide-swing cascode mirrors, start-up, and a preamplifier
+ reference half from the core and half threshold-referenced; feeds every block as currents
 ```
 
 | Block | File | Typical current |
