@@ -278,7 +278,12 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - critical
      - A bias whose gm tracks the loads' rppd, tanks that keep their gain with cap_cmim 10 % off.
      - `make crossings`, gain bench at the three corners
-     - open (signal path over the whole range)
+     - gain met: the causes separated (about 2 dB each from rppd wcs and cap_cmim wcs at ff, 1.32
+       V, 85 C), the preamplifier's reference half from the constant-gm core and stage 1's tank
+       centred near 5.3 GHz; the gain is 5.71 to 12.32 dB at the five crossings (`make crossings`
+       on the code of commit 449f475, extracted core) and the output P1dB -2.24 dBm at
+       ff_passive_wcs. Open: the output P1dB at ss_hot, -4.76 dBm, set by the Gm stage's headroom
+       (Design failures, "Gain and P1dB at the crossings"; signoff/pending)
    * - 26
      - The detector's rows run at tt only, with the comparator's offset and level limit typed in.
      - serious
@@ -342,7 +347,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - serious
      - A short DAC-plus-Gm deck printing lsb_mv and range_mv with a row of the project's own.
      - that deck at three corners and five crossings
-     - open (signal path over the whole range)
+     - met: the trim_range bench and row (at least 28 mV, five samples at each CI corner); the
+       replica reworked to follow the main cell (Design failures, "Trim range short at the
+       low-supply corners"); figures in the datasheet
    * - 33
      - At the benches' 10 ps step the third-order products of a two-tone read a constant -40 dBc
        whatever the level, an integration floor, and a 5.3 GHz tone reads 0.6 dB low.

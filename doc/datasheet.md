@@ -280,31 +280,37 @@ the mixer load's capacitor is sized for the extracted core.
 
 ## Crossings of the ranges
 
-`make crossings JOBS=3` ran the gain, current, startup, stability and detector benches once at
-five crossings outside CI (configuration crossings/upmix.toml, extracted core), when the gain and
-detector decks still integrated with gear at reltol 1e-4. They were not run again under the
-trapezoidal setting they now take. The crossings are ss_hot (ss, 1.08 V, 85 C), ff_cold (ff,
-1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V, -20 C, res and cap bcs)
-and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are judged as at the three
-corners, and several miss.
+`make crossings` runs the shortest bench of each block once at five crossings of the ranges,
+outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.08 V, 85 C),
+ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V, -20 C, res
+and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are judged as at
+the three corners. The table below is from that target on the code of commit 449f475, with its
+gain, current, start-up and stability benches and the trim_range bench (five mismatch samples a
+crossing); the stability runs at ss_passive_bcs and ff_passive_wcs and the trim_range runs were
+made again alone with `signoff sim crossings/upmix.toml BENCH --corner ...` after the target was
+stopped, and the detector bench was not run at the crossings in it.
 
 | Figure (limit) | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
-| Gain (at least 3 dB) | 5.30 | 11.99 | 6.05 | 10.60 | 2.12, missed |
-| Output P1dB (at least -4 dBm) | -5.04, missed | +2.07 | -0.42 | +1.01 | -4.64, missed |
-| Stage 2 current, mA a side | 6.52 | 7.23 | 5.76 | 7.82 | 5.82 |
-| Supply current (at most 26 mA) | 21.93 | 24.09 | 20.67 | 25.36 | 21.00 |
+| Gain (at least 3 dB) | 6.17 | 12.32 | 8.41 | 10.31 | 5.71 |
+| Output P1dB (at least -4 dBm) | -4.76, missed | +1.79 | +0.03 | +0.34 | -2.24 |
+| Stage 2 current, mA a side | 6.62 | 6.83 | 7.08 | 6.76 | 7.18 |
+| Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.158, -0.125, -0.135 | -0.044, +0.223, +0.265 | +0.036, -0.086, -0.057 | +0.308, -0.058, -0.041 | -0.146, +0.056, +0.118 |
+| Supply current (at most 26 mA) | 22.30 | 22.89 | 24.43 | 22.50 | 24.78 |
 | Bias start-up ratio (0.9 to 1.1), -20 and 85 C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Stability (at most 1 mV), uV | 3.5 | 32.9 | 5.7 | 14.8 | 7.3 |
-| Detector gain step (12 to 16 dB) | no figure | 15.56 | no figure | 14.62 | 12.23 |
-| Detector dead zone (at most 1 LSB squared) | no figure | 0.20 | no figure | 0.91 | 1.47, missed |
-| Detector saturation, high and low gain (at least 10 and 50 LSB) | no figure | 6.25 and 35.69, missed | no figure | 6.70 and 7.07, missed | 0.71 and 14.05, missed |
+| Stability (at most 1 mV), uV | 3.6 | 31.2 | 7.0 | 14.0 | 10.1 |
+| Trim range, lowest of five samples (at least 28 mV) | 27.68, missed (27.98 without mismatch) | 35.45 | 31.96 | 32.31 | 42.17 |
 
-At ss_hot the detector bench's own check stopped it ("trial b did not lower the level as
-planned"), and at ff_low its far tracks started only 144 and -118 mV from the follower, under
-what the bench needs to time a settle. Neither gave a figure. The detector's LSB here is still
-1 mV at the tap, as at tt, not one trim code. The gain and P1dB misses are recorded in Design
-failures, "Gain and P1dB at the crossings".
+Before the preamplifier's rework the same gain bench gave 2.88 dB and -4.78 dBm at
+ff_passive_wcs and 5.72 dB and -5.02 dBm at ss_hot. The output P1dB at ss_hot is set by the Gm
+stage, whose tails and fold sinks leave saturation first at 1.08 V and 85 C; it stays open with
+the Gm stage's headroom (signoff/pending). The trim range misses by 0.02 mV at ss_hot without
+mismatch and by up to 0.32 mV over its samples there, where the lowest LSB (0.89 mV) meets the
+triode tails of the main cell; it stays open in signoff/pending. The earlier run of the detector bench at the
+crossings, under gear at reltol 1e-4 and with its tt level limit, gave no figure at ss_hot and
+ff_low and missed its saturation rows at ff_cold, ss_passive_bcs and ff_passive_wcs; it was not
+repeated here, and its rework in trim codes is open (Design failures, "Gain and P1dB at the
+crossings"; signoff/pending).
 
 ## Recorded runs
 

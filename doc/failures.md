@@ -392,6 +392,22 @@ drawn at twice the width and length (the same W/L, four times the area), the sam
 0.491 to 0.515 mA and 0.529 to 0.550 mS, and the gain bench's five samples at tt give 9.20 to 9.57
 dB (`signoff sim signoff/upmix.toml gain --samples 5 --corner tt`, extracted core).
 
+## Trim range short at the low-supply corners
+
+The trim_range bench's first run, on the DAC as it was, gave a range of 25.0 mV at ss_cold sample 1
+and 22.0 mV at ss_hot, against 28 mV (`signoff sim signoff/upmix.toml trim_range --corner ss_cold`
+and the crossings configuration, extracted core). At 1.08 V and 85 C the main cell's tails sit in
+triode and its gm rises to 0.83 mS, which the replica, with a single 5.3/1.5 um degeneration
+device and roomier tails, did not follow. The 2 um units and subtracting mirror added up to 16 %
+of corner spread, because the fold nodes sit 0.29 to 0.64 V against the reference diode's Vgs. The
+fix: five copies of the main 5.3/0.3 um degeneration device in series on each side of the
+replica, replica tails 2 um long with their input pair centred on 0.2 V at 1.08 V, every NMOS of
+the DAC 16 um long, and 88 reference units for 1.10 mV at tt. A replica drive of 64 mV or less
+followed the triode tails better but doubled the subtracting mirror's error and was dropped. With
+the larger bias mirrors of "Gain spread under mismatch" the range is 31.4 mV at the lowest of
+fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them,
+so the crossing stays open in signoff/pending.
+
 ## Comparator fault copies without the drawn core
 
 With the mixer core's layout key in the whole-circuit configuration, `make comparator-faults`
