@@ -43,9 +43,11 @@ Status says what has been run on this design so far.
      - Budget every current at its lowest corner; stage 2 at least 4 mA a side at ss_cold from a
        bias that spreads at most 25 %.
      - gain bench prints the stage 2 current; op1db_dbm at ss_cold
-     - met: stage 2 is biased from a threshold-referenced current (bias block) and runs 7.07,
-       6.54 and 7.50 mA a side at tt, ss_cold and ff_hot, -7.5 % and +6.2 % from tt (gain
-       bench, extracted core)
+     - met at ss_cold: stage 2's reference is half threshold-referenced and half from the
+       constant-gm core (the crossings fix of row 25), and it runs 6.98, 5.45 and 9.41 mA a side
+       at tt, ss_cold and ff_hot (operating points of the signal path, code of commit 449f475),
+       -22 % and +35 % from tt; the high side is beyond the plan's 25 % and costs current at
+       ff_hot only
    * - 4
      - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
        off at ff_hot misses 35 dBc and the range shrinks at ss_cold.
@@ -198,8 +200,9 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
      - fixed in the circuit: a 12/0.13 um reference at 1:8.3 from a threshold-referenced 0.95 mA;
        the cal bench's samples give 8.74 to 9.83, 6.42 to 8.11 and 6.59 to 7.54 dB at tt,
        ss_cold and ff_hot (extracted core, clean-clone CI of commit 07e0e0b), all over 3 dB;
-       the spread, up to plus or minus 0.85 dB at ss_cold, is still over the plus or minus
-       0.5 dB aimed at
+       the spread came from the bias block's small core and mirrors (Design failures, "Gain
+       spread under mismatch"); with them at four times the area the cal bench's tt samples give
+       9.02 to 9.94 dB (clean-clone CI of commit 449f475); ss_cold and ff_hot not yet read
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.

@@ -18,7 +18,11 @@ core. "Model" is the Verilog-A model (model/upmix_tx.va), whose parameters each 
 from short block decks on the extracted core at its own corner. Unless a figure says otherwise it
 comes from the clean-clone CI of commit 454c815 (`bash .ci/run` with an empty HOME), whose analog
 figures are the same as those of the clean-clone CI of commit dc674f7, and
-`signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
+`signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone. The
+electrical table predates the rework of the preamplifier's reference, the bias block's mirrors
+and the trim DAC, whose figures are in the crossings section, the trim range row below and
+Design failures, "Gain and P1dB at the crossings", "Gain spread under mismatch" and "Trim range
+short at the low-supply corners".
 
 ## Block diagram
 
@@ -109,6 +113,8 @@ baseband DC voltage that gives the measured carrier. A figure "printed" has no l
 | Equivalent offset before trim | printed | 4.92 to 16.21 mV | 4.14 to 17.42 mV | 3.84 to 15.30 mV | extracted core | cal |
 | Equivalent offset after trim | printed | 0.56 to 0.78 mV | 0.19 to 1.08 mV | 0.29 to 0.90 mV | extracted core | cal |
 | Trim LSB, I and Q | printed | 1.02 to 1.12 mV | 0.79 to 0.92 mV | 1.28 to 1.36 mV | extracted core | cal |
+| Trim range of the I DAC, 5 samples, reworked DAC | at least 28 mV | 33.61 to 34.52 mV | 31.35 to 32.31 mV | 40.70 to 41.94 mV | extracted core, code of commit 449f475 | trim_range |
+| Trim LSB of the I DAC, 5 samples, reworked DAC | printed | 1.08 to 1.11 mV | 1.01 to 1.04 mV | 1.31 to 1.35 mV | extracted core, code of commit 449f475 | trim_range |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 48.41 dBc | 48.70 dBc | 47.45 dBc | extracted core | function |
 | Final code against the model's code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | extracted core and model | function |
 | Calibration time from reset release at 25 MHz | at most 10 us | 7.83 us | 7.83 us | 8.07 us | model with the FSM | model_cal |
