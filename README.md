@@ -29,8 +29,8 @@ Every locked row of the specification, with its value at each corner, its source
 The table predates the rework of the preamplifier's reference, the bias block's mirrors and the
 trim DAC (commit 6b4f59b and after), whose own runs are in the datasheet's crossings section and
 in Design failures; a clean-clone CI of the reworked circuit had not ended when these files were
-last written, and its five tt cal samples gave 47.76 to 60.67 dBc after trim and 9.02 to 9.94 dB
-of gain.
+last written. Its cal samples gave 47.76 to 60.67 dBc after trim and 9.02 to 9.94 dB of gain at
+tt, and 44.59 to 55.49 dBc and 7.35 to 8.47 dB at ss_cold.
 Every figure was read from the clean-clone CI of commit 454c815, and the Run column gives the bench
 and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`, which makes the same run
 alone. The datasheet (doc/datasheet.md) gives the project's own rows beside these, with their
