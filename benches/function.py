@@ -28,7 +28,7 @@ from upmix.waveform import read_wrdata, rising_edges  # noqa: E402
 OFFSET_I = 9e-3
 OFFSET_Q = -14e-3
 # The whole-circuit run is trapezoidal at reltol 1e-3 with a maximum step of 10 ps, twice the
-# other whole-circuit decks' 5 ps (benches/txrun.py), which would take its 1.2 us past the
+# other whole-circuit decks' 5 ps (benches/txrun.py), which would take its 1.3 us past the
 # time CI has. On the cal bench's transmit deck (tt, sample 1) this setting read carrier
 # suppression 46.60 dBc, sideband rejection 53.97 dB and the upper sideband -7.42 dBm, against
 # 47.06, 51.50 and -7.21 at gear 2.5 ps: cs_dbc is good to about 0.5 dB here, and the codes are
@@ -44,7 +44,9 @@ RESET_RELEASE = 20e-9
 # the wrapper loads the start codes at the falling clock edge of 30 ns, and they hold through
 # the last wait cycles and the track slot until the first trial, near 290 ns
 RESUME_CHECK = 60e-9
-TONE_START = 1.085e-6
+# the tone waits for the longest resume, an undone trial and then a kept one at both steps,
+# which raised cal_done at 1.16 us at ss_cold; with 1.085 us a run with right decisions failed
+TONE_START = 1.2e-6
 WINDOW = (TONE_START + 15e-9, TONE_START + 115e-9)
 
 CODE_NODES = [f"code_i{bit}" for bit in range(5, -1, -1)] + [f"code_q{bit}" for bit in range(5, -1, -1)]

@@ -111,7 +111,7 @@ times. Extracted core wherever a bench holds the mixer core.
 | Bench | Runs | CPU minutes |
 |---|---|---|
 | cal | five mismatch samples at each of tt, ss_cold, ff_hot | 6.1 to 7.1 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 96.9 |
-| function | tt, ss_cold, ff_hot | 16.4, 15.9, 16.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit): 48.3 |
+| function | tt, ss_cold, ff_hot | 16.4, 15.9, 16.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit; the run is now 1.315 us, about 8 % more of its transient): 48.3 |
 | twotone | tt, ss_cold, ff_hot | 6.2, 6.1, 6.0 (whole circuit at 2.5 ps, and the model): 18.3 |
 | gain | tt, ss_cold, ff_hot | 5.1, 5.3, 5.0: 15.4 |
 | model_cal | tt, ss_cold, ff_hot | 4.9, 4.9, 4.7 (leak decks, comparator-path deck, FSM around the model): 14.5 |

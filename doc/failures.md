@@ -408,6 +408,16 @@ the larger bias mirrors of "Gain spread under mismatch" the range is 31.4 mV at 
 fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them,
 so the crossing stays open in signoff/pending.
 
+## Function bench's tone before the longest resume
+
+In the clean-clone CI of commit 449f475 the function bench at ss_cold stopped with "cal_done did
+not rise before the baseband tone started". Its decisions were right: from Q code 51 the trial at
+53 was undone, 49 kept, 48 undone and 50 kept, since the circuit's best code there is 50 and the
+model's 49. A kept trial takes 6 cycles against 4, so an undone and then a kept trial at both
+steps is the longest resume, and it raised cal_done at 1.16 us, after the tone's start at
+1.085 us. The tone now starts at 1.2 us and the run ends at 1.315 us, about 8 % more of the
+bench's transient.
+
 ## Comparator fault copies without the drawn core
 
 With the mixer core's layout key in the whole-circuit configuration, `make comparator-faults`
