@@ -202,7 +202,7 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        ss_cold and ff_hot (extracted core, clean-clone CI of commit 07e0e0b), all over 3 dB;
        the spread came from the bias block's small core and mirrors (Design failures, "Gain
        spread under mismatch"); with them at four times the area the cal bench's tt samples give
-       9.02 to 9.94 dB and its ss_cold samples 7.35 to 8.47 dB (clean-clone CI of commit 449f475), still over plus or minus 0.5 dB at ss_cold; ff_hot not yet read
+       9.02 to 9.94 dB and its ss_cold samples 7.35 to 8.47 dB (clean-clone CI of commit 449f475), and its ff_hot samples 8.17 to 8.91 dB, still over plus or minus 0.5 dB at ss_cold only
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.

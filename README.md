@@ -30,7 +30,11 @@ The table predates the rework of the preamplifier's reference, the bias block's 
 trim DAC (commit 6b4f59b and after), whose own runs are in the datasheet's crossings section and
 in Design failures; a clean-clone CI of the reworked circuit had not ended when these files were
 last written. Its cal samples gave 47.76 to 60.67 dBc after trim and 9.02 to 9.94 dB of gain at
-tt, and 44.59 to 55.49 dBc and 7.35 to 8.47 dB at ss_cold.
+tt, 44.59 to 55.49 dBc and 7.35 to 8.47 dB at ss_cold, and 46.08 to 51.49 dBc and 8.17 to
+8.91 dB at ff_hot. Its function runs ended 0 LSB from the model's code at 45.02 dBc at tt and
+48.00 dBc at ff_hot; at ss_cold the run's decisions were right but cal_done rose after the
+bench's tone had started, a bench fault since fixed (Design failures, "Function bench's tone
+before the longest resume").
 Every figure was read from the clean-clone CI of commit 454c815, and the Run column gives the bench
 and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`, which makes the same run
 alone. The datasheet (doc/datasheet.md) gives the project's own rows beside these, with their
