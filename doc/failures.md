@@ -418,6 +418,22 @@ steps is the longest resume, and it raised cal_done at 1.16 us, after the tone's
 1.085 us. The tone now starts at 1.2 us and the run ends at 1.315 us, about 8 % more of the
 bench's transient.
 
+## Gm stage headroom, an attempt not taken
+
+A block deck of the I/Q mixer at 3.35 times the rated drive (the gain bench's margins from the
+worst instant, checked against its sweep to 1e-5 V) showed the fold node, set by a divider of vdd
+through the switches' Vgs, at 0.47 to 0.50 V at the fast 1.32 V corners, where M1 left saturation
+by up to 0.17 V, and at 0.20 to 0.25 V at the slow 1.08 V ones, where the 60/2 um sinks, with a
+Vdsat of 0.25 to 0.47 V, fell short. An attempt replaced the divider by a replica stack (a copy of
+the sink reference under a copy of a switch, fed from the tails' reference), widened the sinks to
+595/3 um and lengthened the tails to 635/1 um, with the Gm row kept at 0.478 to 0.589 mS: M1 and
+the sinks then held positive margins at all eight corners, but the tails stayed 0.05 to 0.15 V
+short at six, and the output P1dB at ss_hot rose only to -4.25 dBm. The tails are set by M1's Vsg
+of 0.73 to 0.81 V in the drawn core, at about 0.3 to 0.5 V of overdrive against the plan's 0.12 V,
+so the headroom needs M1 redrawn. The attempt was made on the preamplifier before its rework and
+was not taken into the circuit, since its tails also need the trim DAC's replica to follow them;
+gm_headroom stays open.
+
 ## Comparator fault copies without the drawn core
 
 With the mixer core's layout key in the whole-circuit configuration, `make comparator-faults`
