@@ -405,8 +405,14 @@ replica, replica tails 2 um long with their input pair centred on 0.2 V at 1.08 
 the DAC 16 um long, and 88 reference units for 1.10 mV at tt. A replica drive of 64 mV or less
 followed the triode tails better but doubled the subtracting mirror's error and was dropped. With
 the larger bias mirrors of "Gain spread under mismatch" the range is 31.4 mV at the lowest of
-fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them,
-so the crossing stays open in signoff/pending.
+fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them.
+With the Gm stage's tails at 1 um (see "Gm stage headroom") the main cell's gm at ss_hot rose to
+0.95 to 1.00 mS and the range there fell to 26.5 mV. Replica tails of 1, 2 and 3 um, each at the
+main tails' W/L, all held the ss_hot range near 0.75 of the tt one, 3 um a little the best, so the
+replica tails are now 380/3 um and the reference 81 units: at least 28.18 mV at ss_hot over five
+samples and 34.91 mV at the CI corners, at the cost of an LSB of 1.24 to 1.30 mV at tt against
+1.08 to 1.11 before (`signoff sim crossings/upmix.toml trim_range`, all eight corners, extracted
+core).
 
 ## Function bench's tone before the longest resume
 
@@ -418,21 +424,49 @@ steps is the longest resume, and it raised cal_done at 1.16 us, after the tone's
 1.085 us. The tone now starts at 1.2 us and the run ends at 1.315 us, about 8 % more of the
 bench's transient.
 
-## Gm stage headroom, an attempt not taken
+## Gm stage headroom
 
 A block deck of the I/Q mixer at 3.35 times the rated drive (the gain bench's margins from the
 worst instant, checked against its sweep to 1e-5 V) showed the fold node, set by a divider of vdd
 through the switches' Vgs, at 0.47 to 0.50 V at the fast 1.32 V corners, where M1 left saturation
 by up to 0.17 V, and at 0.20 to 0.25 V at the slow 1.08 V ones, where the 60/2 um sinks, with a
-Vdsat of 0.25 to 0.47 V, fell short. An attempt replaced the divider by a replica stack (a copy of
-the sink reference under a copy of a switch, fed from the tails' reference), widened the sinks to
-595/3 um and lengthened the tails to 635/1 um, with the Gm row kept at 0.478 to 0.589 mS: M1 and
-the sinks then held positive margins at all eight corners, but the tails stayed 0.05 to 0.15 V
-short at six, and the output P1dB at ss_hot rose only to -4.25 dBm. The tails are set by M1's Vsg
-of 0.73 to 0.81 V in the drawn core, at about 0.3 to 0.5 V of overdrive against the plan's 0.12 V,
-so the headroom needs M1 redrawn. The attempt was made on the preamplifier before its rework and
-was not taken into the circuit, since its tails also need the trim DAC's replica to follow them;
-gm_headroom stays open.
+Vdsat of 0.25 to 0.47 V, fell short. The first attempt replaced the divider by a replica stack (a
+copy of the sink reference under a copy of a switch, fed from the tails' reference), widened the
+sinks to 595/3 um and lengthened the tails to 635/1 um, with the Gm row kept at 0.485 to 0.588
+mS. M1 and the sinks then held positive margins at all eight corners, but the tails stayed short
+at six. On the preamplifier before its rework the output P1dB at ss_hot rose only to -4.25 dBm,
+and the attempt was set aside. On the reworked preamplifier the gain bench gave 7.53 dB and
+-3.82 dBm at ss_hot against 6.17 dB and -4.76 dBm without it, since the triode sinks had been
+taking part of the signal current there, and at least -1.97 dBm at the other crossings
+(`signoff sim crossings/upmix.toml gain`, extracted core), so it was taken. The trim DAC's replica
+followed the longer tails (see "Trim range short at the low-supply corners"). The tails stay short
+at the -4 dBm input at tt (0.007 V), ss_cold (0.06 V), ss_hot (0.13 V), ff_low (0.09 V) and
+ss_passive_bcs (0.07 V), and the output P1dB at ss_hot is 0.82 dB short of 1 dB above its row.
+
+## Gm stage headroom, a wider input pair
+
+Two more attempts widened M1 to lower its Vsg, both on the schematic core unless marked, in a configuration
+outside the tree (block deck of the folded Gm stage at 3.35 times the rated drive, all eight
+corners; the Gm cell's own deck at the three CI corners; the gain bench at ss_hot).
+
+| Variant | Tails short at | M1 short at | Gm cell, mS | Gain and OP1dB at ss_hot |
+|---|---|---|---|---|
+| as built: 25/0.3 um M1, 5.3/0.3 um M2, LO common mode from a divider, 60/2 um sinks | 6 corners, by up to 0.13 V | 5, by up to 0.17 V | 0.483 to 0.572 | 6.19 dB, -4.68 dBm |
+| the first attempt's 595/3 um sinks, replica LO common mode and 635/1 um tails | 6, by up to 0.15 V | none | 0.479 to 0.577 | 7.53 dB, -3.82 dBm (extracted core) |
+| and M1 three times as wide, 75/0.3 um, with M2 9.5/0.3 um | 4, by up to 0.10 V | 5, by up to 0.06 V | 0.418 to 0.589 | not run |
+| and the tails twice as wide, 1056/0.5 um | 4, by up to 0.07 V | 5, by up to 0.07 V | 0.437 to 0.622 | 2.11 dB, -8.03 dBm |
+
+The wider pair took 0.15 to 0.17 V off M1's source, but the tails gained only 0.04 to 0.12 V at
+the worst instant, because at this drive each source follows its gate up by most of the 0.21 V
+peak a side. With M1's drain then nearer its source, M1 itself fell short at the fast corners
+unless the fold node came down, which the sinks' Vdsat does not leave room for at ff_low. The
+less degenerated cell followed its tail current (0.33 to 0.85 mA over the corners) more closely,
+so its gm left the Gm cell's row of 0.47 to 0.6 mS, and the conversion gain at ss_hot fell by
+4 dB (its cause was not traced). By the headroom sum at ss_hot, 1.08 V less the 0.2 V input common
+mode, the 0.21 V peak and the tail's 0.15 to 0.17 V Vdsat leaves M1 about 0.5 V of Vsg at 0.5 mA,
+which is weak inversion for any practical width. The tails' margin at the low-supply corners is
+out of reach in this Gm stage at its input common mode. gm_headroom stays open with the figures
+of the gain bench.
 
 ## Comparator fault copies without the drawn core
 
