@@ -58,7 +58,7 @@ comparator-faults: setup $(GDS)
 # the shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_low,ss_passive_bcs,ff_passive_wcs
 crossings: setup $(GDS)
-	signoff sim crossings/upmix.toml gain current startup stability detector trim_range gm_headroom -j $(JOBS) --corner $(CROSSINGS)
+	signoff sim crossings/upmix.toml gain current startup stability detector trim_range -j $(JOBS) --corner $(CROSSINGS)
 
 # datasheet plots from the runs that `make signoff` leaves; RUN names them in each footnote
 RUN ?= make signoff

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 xbias ibn ibn_pre ibn_det ibp ibp_dac_i ibp_dac_q ibp_det vdd 0 bias
 xdb_pre ibn_pre ibn_pre 0 0 sg13_lv_nmos w=12u l=0.13u ng=3
 xdn_det ibn_det ibn_det 0 0 sg13_lv_nmos w=3.5u l=2u ng=1
-xdp_dac_q ibp_dac_q ibp_dac_q vdd vdd sg13_lv_pmos w=180u l=3u ng=36
+xdp_dac_q ibp_dac_q ibp_dac_q vdd vdd sg13_lv_pmos w=200u l=2u ng=40
 xdp_det ibp_det ibp_det vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 xmix bbi_p bbi_n bbq_p bbq_n loi_p loi_n loq_p loq_n mix_p mix_n

@@ -32,13 +32,12 @@ Status says what has been run on this design so far.
      - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
-     - P1dB met at the three corners and the five crossings, -3.84 dBm lowest (ss_hot; `make
-       crossings` on commit 035bc68, extracted core). With the LO common mode from a replica stack,
-       595/3 um sinks and 635/1 um tails, M1 and the sinks are saturated at the -4 dBm input at all
-       eight corners; the tails stay short at five, up to 0.13 V at ss_hot, which three recorded
-       attempts and the headroom sum at 1.08 V show out of reach at this input common mode
-       (Design failures, "Gm stage headroom" and "Gm stage headroom, a wider input pair";
-       signoff/pending)
+     - P1dB met: +2.52, +0.04 and above +2.92 dBm at tt, ss_cold and ff_hot on the extracted
+       core, with the tails redrawn 528/0.5 um. Headroom open: at the -4 dBm input the tails are
+       0.062 V short of saturation at ss_cold and M1 0.082 V short at ff_hot; three recorded
+       attempts and the headroom sum at 1.08 V leave the tails short at the low-supply corners
+       (Design failures, "Gm stage headroom, an attempt taken and withdrawn" and "Gm stage
+       headroom, a wider input pair"; signoff/pending)
    * - 3
      - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
        falls below the limit.
@@ -286,11 +285,10 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - `make crossings`, gain bench at the three corners
      - gain met: the causes separated (about 2 dB each from rppd wcs and cap_cmim wcs at ff, 1.32
        V, 85 C), the preamplifier's reference half from the constant-gm core and stage 1's tank
-       centred near 5.3 GHz; with the Gm stage's sinks and LO common mode reworked the gain is
-       6.28 to 12.32 dB and the output P1dB -3.84 to +1.71 dBm at the five crossings (`make
-       crossings` on commit 035bc68, extracted core; Design failures, "Gain and P1dB at the
-       crossings" and "Gm stage headroom"). The P1dB at ss_hot is 0.84 dB short of the aim of
-       1 dB above its row (signoff/pending, gm_headroom)
+       centred near 5.3 GHz; the gain is 5.71 to 12.32 dB at the five crossings (`make crossings`
+       on the code of commit 449f475, extracted core) and the output P1dB -2.24 dBm at
+       ff_passive_wcs. Open: the output P1dB at ss_hot, -4.76 dBm, set by the Gm stage's headroom
+       (Design failures, "Gain and P1dB at the crossings"; signoff/pending)
    * - 26
      - The detector's rows run at tt only, with the comparator's offset and level limit typed in.
      - serious
@@ -355,10 +353,8 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - A short DAC-plus-Gm deck printing lsb_mv and range_mv with a row of the project's own.
      - that deck at three corners and five crossings
      - met: the trim_range bench and row (at least 28 mV, five samples at each CI corner); the
-       replica reworked to follow the main cell, and again after the Gm stage's tails went to
-       1 um; at least 28.18 mV at ss_hot and 34.91 mV at the CI corners over five samples each
-       (`signoff sim crossings/upmix.toml trim_range` at all eight corners on commit 035bc68,
-       extracted core; Design failures, "Trim range short at the low-supply corners")
+       replica reworked to follow the main cell (Design failures, "Trim range short at the
+       low-supply corners"); figures in the datasheet
    * - 33
      - At the benches' 10 ps step the third-order products of a two-tone read a constant -40 dBc
        whatever the level, an integration floor, and a 5.3 GHz tone reads 0.6 dB low.

@@ -3,29 +3,24 @@
 + fi_p fi_n fq_p fq_n ibn ibp vdd vss
 
 * bias references, 50 uA each from the bias block
-xdn ibn ibn vss vss sg13_lv_nmos w=35u l=3u ng=10 ; the sinks' length and finger
-xdp ibp ibp vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; the tails' length and finger
+xdn ibn ibn vss vss sg13_lv_nmos w=3.5u l=2u ng=1
+xdp ibp ibp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; the tails' length and finger
 
-* PMOS tails, 10.6 times the reference, large for the offset. 1 um long: at 0.5 um their output
-* conductance lifted the cell to 0.617 mS at ff_hot once M1 stayed saturated there, against the
-* 0.6 mS row, while at ss_cold, where the tails sit near the edge of saturation, the longer device
-* keeps the cell at 0.478 mS (`signoff sim signoff/mixer_core.toml gm`, extracted core). It costs
-* about 0.01 to 0.02 V of the tails' own headroom.
-xti_p si_p ibp vdd vdd sg13_lv_pmos w=635u l=1u ng=127
-xti_n si_n ibp vdd vdd sg13_lv_pmos w=635u l=1u ng=127
-xtq_p sq_p ibp vdd vdd sg13_lv_pmos w=635u l=1u ng=127
-xtq_n sq_n ibp vdd vdd sg13_lv_pmos w=635u l=1u ng=127
+* PMOS tails, 0.53 mA each (10.6x). Their mismatch over the 0.59 mS of the Gm stage sets the
+* offset, so they are large: 264 um2 for about 3 mV (1 sigma). Drawn 528/0.5 rather than 264/1,
+* the same area, for a Vdsat of 0.15 V against 0.21 V: the source follows the input up at the
+* -4 dBm drive, and the tail keeps what is left above it
+xti_p si_p ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xti_n si_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xtq_p sq_p ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
+xtq_n sq_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
 
-* NMOS fold sinks, 17 times the reference. Wide for a Vdsat of 0.14 to 0.23 V over the three
-* corners and five crossings, where 60/2 had 0.25 to 0.47 V, so the fold node has room between them
-* and M1. 3 um long, because at 2 um the wide device's output conductance took enough of the
-* signal current to pull the cell under 0.47 mS at ss_cold. A tail pair and a sink pair mismatch
-* by 1.4 and 1.5 uA, against 2.2 and 2.0 uA with 528/0.5 tails and 60/2 sinks (1 sigma, 20
-* samples at tt, `signoff sim crossings/upmix.toml gm_headroom`, extracted core).
-xsi_p fi_p ibn vss vss sg13_lv_nmos w=595u l=3u ng=170
-xsi_n fi_n ibn vss vss sg13_lv_nmos w=595u l=3u ng=170
-xsq_p fq_p ibn vss vss sg13_lv_nmos w=595u l=3u ng=170
-xsq_n fq_n ibn vss vss sg13_lv_nmos w=595u l=3u ng=170
+* NMOS fold sinks, 0.85 mA each (17x), leaving 0.32 mA a side in the quads; 120 um2 for
+* about 3 mV of offset (1 sigma)
+xsi_p fi_p ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
+xsi_n fi_n ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
+xsq_p fq_p ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
+xsq_n fq_n ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
 
 xcore bbi_p bbi_n bbq_p bbq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n fi_p fi_n fq_p fq_n
 + mix_p mix_n vss mixer_core
@@ -37,15 +32,9 @@ xcli_n loi_n gi_n cap_cmim w=13u l=13u
 xclq_p loq_p gq_p cap_cmim w=13u l=13u
 xclq_n loq_n gq_n cap_cmim w=13u l=13u
 
-* LO common mode from a replica stack: a copy of the sinks' reference (xlk) under a switch (xls),
-* fed from the tails' mirror. The fold node then sits near the sinks' own Vgs, 0.22 to 0.29 V over
-* the corners and crossings, clear of both their Vdsat and M1's, where a divider of vdd put it at
-* 0.20 to 0.50 V, high at the fast corners and low at the slow ones (operating point, `signoff sim
-* crossings/upmix.toml gm_headroom`, extracted core). xls runs at about a fifth of the switches'
-* DC current density, because with the LO on the fold node rides about 0.1 V above its DC level.
-xlr vlo ibp vdd vdd sg13_lv_pmos w=30u l=1u ng=6
-xls vlo vlo vrk vss sg13_lv_nmos w=7u l=0.13u ng=4
-xlk vrk vrk vss vss sg13_lv_nmos w=17.5u l=3u ng=5
+* LO common mode 0.95 V from a divider of vdd, for 0.2 V across the fold sinks
+xrlo1 vdd vlo vss rppd w=0.5u l=16u
+xrlo2 vlo vss vss rppd w=0.5u l=60u
 xclo vlo vss cap_cmim w=20u l=20u
 xrgi_p vlo gi_p vss rppd w=0.5u l=5.6u
 xrgi_n vlo gi_n vss rppd w=0.5u l=5.6u

@@ -10,13 +10,13 @@ xrd2 rep_h rep_l vss rppd w=0.5u l=39.55u
 xrd3 rep_l vss vss rppd w=0.5u l=14.56u
 
 * replica Gm cell at a fifth of the main one: M1 two 2.5 um fingers of the main ten, tails 2.1x
-* the 50 uA reference. The tails are 3 um long against the main 1 um (same W/L): at this drive
+* the 50 uA reference. The tails are 2 um long against the main 0.5 um (same W/L): at this drive
 * one replica tail runs in triode and the other saturated, and the longer device weighs the two
-* so that the LSB follows the main cell best over the corners and crossings (1, 2 and 3 um tried
-* on the trim_range bench with the main tails at 1 um; 0.5 to 3 um with them at 0.5 um)
-xdp ibp ibp vdd vdd sg13_lv_pmos w=180u l=3u ng=36
-xt_h s_h ibp vdd vdd sg13_lv_pmos w=380u l=3u ng=76
-xt_l s_l ibp vdd vdd sg13_lv_pmos w=380u l=3u ng=76
+* so that the LSB follows the main cell best over the corners and crossings (0.5, 1, 1.5, 2 and
+* 3 um tried on the trim_range bench)
+xdp ibp ibp vdd vdd sg13_lv_pmos w=200u l=2u ng=40
+xt_h s_h ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
+xt_l s_l ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
 xm1_h d_h rep_h s_h s_h sg13_lv_pmos w=5u l=0.3u ng=2
 xm1_l ref rep_l s_l s_l sg13_lv_pmos w=5u l=0.3u ng=2
 
@@ -40,13 +40,12 @@ xm2_l4 l4 rep_l s_l s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
 * trim_range deck over the corners and crossings, schematic)
 xda d_h d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
 xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
-* 81 units: LSB 1.24 to 1.30 mV at tt, 1.13 to 1.19 at ss_cold and 1.38 to 1.44 at ff_hot over
-* the five mismatch samples, and at least 28.2 mV of range at the crossings (ss_hot, where the main
-* cell's tails sit in triode and its gm rises to 0.95 to 1.00 mS; extracted core, signoff sim
+* 88 units: LSB 1.05 to 1.22 mV at tt, 0.93 to 1.15 at ss_cold and 1.31 to 1.44 at ff_hot over the
+* five mismatch samples, at least 28.5 mV of range at the crossings (extracted core; signoff sim
 * signoff/upmix.toml trim_range, and crossings/upmix.toml for the crossings)
-xdr ref ref vss vss sg13_lv_nmos w=40.5u l=16u ng=81
+xdr ref ref vss vss sg13_lv_nmos w=44u l=16u ng=88
 
-* binary units, 1/81 of the reference diode each; the fixed unit makes code 32 balanced
+* binary units, 1/88 of the reference diode each; the fixed unit makes code 32 balanced
 xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xu1 n1 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
 xu2 n2 ref vss vss sg13_lv_nmos w=2u l=16u ng=4

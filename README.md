@@ -104,6 +104,9 @@ flow in build/flow and prints its slack and violations, and `make flow-missing-r
 that the flow script fails on a copy of that folder with a report removed. `make plots` remakes the
 datasheet's plots (it installs matplotlib) from the run folders that `make signoff` leaves, and
 `make comparator-faults` makes the function bench's recorded runs with a broken comparator.
+`make crossings JOBS=5` runs the shortest bench of each block at the five crossings of the ranges,
+outside CI; its figures are in the datasheet's crossings section. The Gm stage's block deck at
+3.35 times the rated drive is `signoff sim crossings/upmix.toml gm_headroom --corner CORNER`.
 
 ## Run times
 

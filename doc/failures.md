@@ -405,14 +405,8 @@ replica, replica tails 2 um long with their input pair centred on 0.2 V at 1.08 
 the DAC 16 um long, and 88 reference units for 1.10 mV at tt. A replica drive of 64 mV or less
 followed the triode tails better but doubled the subtracting mirror's error and was dropped. With
 the larger bias mirrors of "Gain spread under mismatch" the range is 31.4 mV at the lowest of
-fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them.
-With the Gm stage's tails at 1 um (see "Gm stage headroom") the main cell's gm at ss_hot rose to
-0.95 to 1.00 mS and the range there fell to 26.5 mV. Replica tails of 1, 2 and 3 um, each at the
-main tails' W/L, all held the ss_hot range near 0.75 of the tt one, 3 um a little the best, so the
-replica tails are now 380/3 um and the reference 81 units: at least 28.18 mV at ss_hot over five
-samples and 34.91 mV at the CI corners, at the cost of an LSB of 1.24 to 1.30 mV at tt against
-1.08 to 1.11 before (`signoff sim crossings/upmix.toml trim_range`, all eight corners, extracted
-core).
+fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them,
+so the crossing stays open in signoff/pending.
 
 ## Function bench's tone before the longest resume
 
@@ -424,24 +418,33 @@ steps is the longest resume, and it raised cal_done at 1.16 us, after the tone's
 1.085 us. The tone now starts at 1.2 us and the run ends at 1.315 us, about 8 % more of the
 bench's transient.
 
-## Gm stage headroom
+## Gm stage headroom, an attempt taken and withdrawn
 
-A block deck of the I/Q mixer at 3.35 times the rated drive (the gain bench's margins from the
-worst instant, checked against its sweep to 1e-5 V) showed the fold node, set by a divider of vdd
-through the switches' Vgs, at 0.47 to 0.50 V at the fast 1.32 V corners, where M1 left saturation
-by up to 0.17 V, and at 0.20 to 0.25 V at the slow 1.08 V ones, where the 60/2 um sinks, with a
-Vdsat of 0.25 to 0.47 V, fell short. The first attempt replaced the divider by a replica stack (a
-copy of the sink reference under a copy of a switch, fed from the tails' reference), widened the
-sinks to 595/3 um and lengthened the tails to 635/1 um, with the Gm row kept at 0.485 to 0.588
-mS. M1 and the sinks then held positive margins at all eight corners, but the tails stayed short
-at six. On the preamplifier before its rework the output P1dB at ss_hot rose only to -4.25 dBm,
-and the attempt was set aside. On the reworked preamplifier the gain bench gave 7.53 dB and
--3.82 dBm at ss_hot against 6.17 dB and -4.76 dBm without it, since the triode sinks had been
-taking part of the signal current there, and at least -1.97 dBm at the other crossings
-(`signoff sim crossings/upmix.toml gain`, extracted core), so it was taken. The trim DAC's replica
-followed the longer tails (see "Trim range short at the low-supply corners"). The tails stay short
-at the -4 dBm input at tt (0.007 V), ss_cold (0.06 V), ss_hot (0.13 V), ff_low (0.09 V) and
-ss_passive_bcs (0.07 V), and the output P1dB at ss_hot is 0.82 dB short of 1 dB above its row.
+A block deck of the I/Q mixer at 3.35 times the rated drive (benches/gm_headroom.sp, the gain
+bench's margins from the worst instant, checked against its sweep to 1e-5 V) showed the fold
+node, set by a divider of vdd through the switches' Vgs, at 0.47 to 0.50 V at the fast 1.32 V
+corners, where M1 left saturation by up to 0.17 V, and at 0.20 to 0.25 V at the slow 1.08 V
+ones, where the 60/2 um sinks, with a Vdsat of 0.25 to 0.47 V, fell short. The first attempt
+replaced the divider by a replica stack (a copy of the sink reference under a copy of a switch,
+fed from the tails' reference), widened the sinks to 595/3 um and lengthened the tails to
+635/1 um, with the Gm row kept at 0.485 to 0.588 mS. M1 and the sinks then held positive margins
+at all eight corners, but the tails stayed short at five. On the reworked preamplifier `make
+crossings` (commit 035bc68, extracted core) gave 6.28 to 12.32 dB and -3.84 to +1.71 dBm at the
+five crossings, against 6.17 dB and -4.76 dBm at ss_hot without it, since the triode sinks had
+been taking part of the signal current there. The trim DAC's replica followed the longer tails
+(380/3 um tails and 81 reference units, at least 28.18 mV at ss_hot and an LSB of 1.24 to 1.30
+mV at tt), and function, cal at tt and the gain bench's five ss_cold samples were met (58.23,
+51.57 and 40.34 dBc within 1 LSB; 44.82 to 49.03 dBc; 7.66 to 8.52 dB).
+
+The clean-clone CI of commit 0af8b6e then failed model_im3_agreement at ss_cold. The twotone
+bench's transistor two-tone read the upper third-order product at -88.5 dBc at -25 dBm in,
+against -57.7 dBc for the lower one, and -48.5 and -45.6 dBc at -19 dBm in: a null of the upper
+product near the lower level, so the fitted slopes were 1.00 and 7.65 and the bench refused the
+sweep as outside the small-signal region. The same CI's runs took about 2.5 times the CPU
+minutes of the earlier clean-clone CIs, the comparator-path deck, which holds no part of the
+mixer, among them (9 minutes against about 4); the cause was not traced. The circuit change was
+withdrawn and the Gm stage is as before it, so the attempt stays recorded here and gm_headroom,
+the output P1dB at ss_hot and the trim range there stay open.
 
 ## Gm stage headroom, a wider input pair
 
