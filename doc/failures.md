@@ -440,7 +440,9 @@ The clean-clone CI of commit 0af8b6e then failed model_im3_agreement at ss_cold.
 bench's transistor two-tone read the upper third-order product at -88.5 dBc at -25 dBm in,
 against -57.7 dBc for the lower one, and -48.5 and -45.6 dBc at -19 dBm in: a null of the upper
 product near the lower level, so the fitted slopes were 1.00 and 7.65 and the bench refused the
-sweep as outside the small-signal region. The same CI's runs took about 2.5 times the CPU
+sweep as outside the small-signal region. Its planted degeneration fault was not caught either:
+the faulty copy's model fit at ss_cold stopped ("polynomial misses a level by 0.60 dB"), so no
+OIP3 item went from pass to fail. The same CI's runs took about 2.5 times the CPU
 minutes of the earlier clean-clone CIs, the comparator-path deck, which holds no part of the
 mixer, among them (9 minutes against about 4); the cause was not traced. The circuit change was
 withdrawn and the Gm stage is as before it, so the attempt stays recorded here and gm_headroom,
