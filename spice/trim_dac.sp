@@ -40,12 +40,13 @@ xm2_l4 l4 rep_l s_l s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
 * trim_range deck over the corners and crossings, schematic)
 xda d_h d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
 xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
-* 88 units: LSB 1.05 to 1.22 mV at tt, 0.93 to 1.15 at ss_cold and 1.31 to 1.44 at ff_hot over the
-* five mismatch samples, at least 28.5 mV of range at the crossings (extracted core; signoff sim
-* signoff/upmix.toml trim_range, and crossings/upmix.toml for the crossings)
-xdr ref ref vss vss sg13_lv_nmos w=44u l=16u ng=88
+* 84 units: LSB 1.13 to 1.16 mV at tt, 1.06 to 1.09 at ss_cold and 1.36 to 1.40 at ff_hot over the
+* five mismatch samples, range at least 28.36 mV at ss_hot, where the main cell's triode tails
+* raise its gm to 0.87 mS, and 32.97 mV elsewhere (extracted core; signoff sim signoff/upmix.toml
+* trim_range, and crossings/upmix.toml for the crossings). 88 units left ss_hot at 27.7 mV
+xdr ref ref vss vss sg13_lv_nmos w=42u l=16u ng=84
 
-* binary units, 1/88 of the reference diode each; the fixed unit makes code 32 balanced
+* binary units, 1/84 of the reference diode each; the fixed unit makes code 32 balanced
 xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xu1 n1 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
 xu2 n2 ref vss vss sg13_lv_nmos w=2u l=16u ng=4
