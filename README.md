@@ -26,39 +26,31 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 ## Results
 
 Every locked row of the specification, with its value at each corner, its source and its run.
-The table predates the rework of the preamplifier's reference, the bias block's mirrors and the
-trim DAC (commit 6b4f59b and after), whose own runs are in the datasheet's crossings section and
-in Design failures; a clean-clone CI of the reworked circuit had not ended when these files were
-last written. Its cal samples gave 47.76 to 60.67 dBc after trim and 9.02 to 9.94 dB of gain at
-tt, 44.59 to 55.49 dBc and 7.35 to 8.47 dB at ss_cold, and 46.08 to 51.49 dBc and 8.17 to
-8.91 dB at ff_hot. Its function runs ended 0 LSB from the model's code at 45.02 dBc at tt and
-48.00 dBc at ff_hot; at ss_cold the run's decisions were right but cal_done rose after the
-bench's tone had started, a bench fault since fixed (Design failures, "Function bench's tone
-before the longest resume").
-Every figure was read from the clean-clone CI of commit 454c815, and the Run column gives the bench
-and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`, which makes the same run
-alone. The datasheet (doc/datasheet.md) gives the project's own rows beside these, with their
-plots.
+Every figure was read from the run folders of the clean-clone CI of commit 7ed675f on 2026-12-25
+(`bash .ci/run` with an empty HOME), in which both configurations ended SIGNOFF PASS, and the Run
+column gives the bench and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`,
+which makes the same run alone. The datasheet (doc/datasheet.md) gives the project's own rows
+beside these, with their plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 35 dBc | 48.41 dBc | 48.70 dBc | 47.45 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
+| function_typ, function | at least 35 dBc | 50.25 dBc | 41.20 dBc | 43.54 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
 | final_code_error | at most 1 LSB | 0 | 1 | 0 | extracted core against the model | `function --corner CORNER` |
-| carrier_suppression, 5 samples | at least 35 dBc | 44.17 to 47.05 dBc | 41.32 to 56.59 dBc | 42.92 to 52.68 dBc | extracted core | `cal --corner CORNER` |
-| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 44.17 | unmet, lowest 41.32 | unmet, lowest 42.92 | extracted core | `cal --corner CORNER` |
-| carrier_suppression_before_trim, 5 samples | printed | 17.81 to 28.18 dBc | 17.19 to 29.68 dBc | 18.31 to 30.32 dBc | extracted core | `cal --corner CORNER` |
-| offset_before_trim, 5 samples | printed | 4.92 to 16.21 mV | 4.14 to 17.42 mV | 3.84 to 15.30 mV | extracted core | `cal --corner CORNER` |
-| offset_after_trim, 5 samples | printed | 0.56 to 0.78 mV | 0.19 to 1.08 mV | 0.29 to 0.90 mV | extracted core | `cal --corner CORNER` |
-| sideband_rejection, 5 samples | at least 28 dB | 49.03 to 70.57 dB | 48.01 to 66.58 dB | 48.77 to 62.25 dB | extracted core | `cal --corner CORNER` |
-| calibration_time | at most 10 us | 7.83 us | 7.83 us | 8.07 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
-| conversion_gain | at least 3 dB | 9.25 dB | 7.27 dB | 7.11 dB | extracted core | `gain --corner CORNER` |
-| output_p1db | at least -4 dBm | +1.72 dBm | -0.91 dBm | +2.77 dBm | extracted core | `gain --corner CORNER` |
-| supply_current | at most 26 mA | 23.86 mA | | | extracted core | `current --corner tt` |
-| output_return_loss | better than -10 dB, stretch | unmet, -7.99 dB | unmet, -6.17 dB | unmet, -9.19 dB | extracted core | `s22 --corner CORNER` |
-| oip3 | at least +4 dBm | 11.48 dBm | 8.69 dBm | 12.23 dBm | model | `model --corner CORNER` |
-| model_gain_agreement | at most 1 dB | 0.34 dB | 0.68 dB | 0.01 dB | model and extracted core | `model_gain --corner CORNER` |
-| bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | | | schematic | `startup --corner tt` |
-| stability | at most 1 mV | 17.8 uV | 14.3 uV | 13.0 uV | extracted core | `stability --corner CORNER` |
+| carrier_suppression, 5 samples | at least 35 dBc | 45.19 to 54.31 dBc | 42.73 to 53.11 dBc | 45.95 to 56.88 dBc | extracted core | `cal --corner CORNER` |
+| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | met, lowest 45.19 | unmet, lowest 42.73 | met, lowest 45.95 | extracted core | `cal --corner CORNER` |
+| carrier_suppression_before_trim, 5 samples | printed | 23.41 to 34.15 dBc | 24.27 to 33.49 dBc | 21.58 to 46.59 dBc | extracted core | `cal --corner CORNER` |
+| offset_before_trim, 5 samples | printed | 2.47 to 8.51 mV | 2.67 to 7.70 mV | 0.59 to 10.50 mV | extracted core | `cal --corner CORNER` |
+| offset_after_trim, 5 samples | printed | 0.24 to 0.69 mV | 0.28 to 0.92 mV | 0.18 to 0.64 mV | extracted core | `cal --corner CORNER` |
+| sideband_rejection, 5 samples | at least 28 dB | 50.93 to 65.50 dB | 49.83 to 64.92 dB | 53.36 to 63.78 dB | extracted core | `cal --corner CORNER` |
+| calibration_time | at most 10 us | 7.91 us | 7.91 us | 7.99 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
+| conversion_gain | at least 3 dB | 9.46 dB | 8.07 dB | 8.55 dB | extracted core | `gain --corner CORNER` |
+| output_p1db | at least -4 dBm | +1.88 dBm | -0.39 dBm | +3.22 dBm | extracted core | `gain --corner CORNER` |
+| supply_current | at most 26 mA | 23.71 mA | | | extracted core | `current --corner tt` |
+| output_return_loss | better than -10 dB, stretch | unmet, -7.61 dB | unmet, -5.88 dB | unmet, -8.99 dB | extracted core | `s22 --corner CORNER` |
+| oip3 | at least +4 dBm | 11.63 dBm | 9.06 dBm | 12.90 dBm | model | `model --corner CORNER` |
+| model_gain_agreement | at most 1 dB | 0.13 dB | 0.50 dB | 0.13 dB | model and extracted core | `model_gain --corner CORNER` |
+| bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | schematic | `startup --corner CORNER` |
+| stability | at most 1 mV | 18.8 uV | 15.6 uV | 15.3 uV | extracted core | `stability --corner CORNER` |
 | fsm_bench | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | `fsm` |
 | fsm_reset | 0 failures | 0 | | | logic, Icarus | `fsm` |
 | fsm_setup_slack | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM | `flow` |
@@ -70,12 +62,8 @@ and fast cell corners itself with a 5 % derate. Source says where a figure comes
 (transistor netlists, with estimated wire loads on the top-level nets), extracted core (the whole
 circuit with the drawn mixer core's C extraction and every other block's schematic), model (the
 Verilog-A model, whose parameters each model bench fits from short block decks on the extracted
-core at its own corner), or the routed FSM. Every figure was read from the run folders of the
-clean-clone CI of commit 454c815 on 2026-12-24 (`bash .ci/run` with an empty HOME), in which both
-configurations ended SIGNOFF PASS. Its analog figures are the same as those of the clean-clone CIs
-of commits dc674f7 and 4d2b810, and of 07e0e0b apart from the fsm bench's listed misses (48 under
-its earlier detector figures there). The rows still open are listed, each with its reason, in
-signoff/pending, which CI prints.
+core at its own corner), or the routed FSM. The rows still open are listed, each with its reason,
+in signoff/pending, which CI prints.
 
 ## Tools
 
@@ -110,39 +98,39 @@ outside CI; its figures are in the datasheet's crossings section. The Gm stage's
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of commit 454c815 on 2026-12-24 (`bash .ci/run` with
+Wall time of each run in the clean-clone CI of commit 7ed675f on 2026-12-25 (`bash .ci/run` with
 an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run, the flow on one core), so
 each is also the run's CPU minutes under the load of that run, read from the run folders' file
 times. Extracted core wherever a bench holds the mixer core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 6.1 to 7.1 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 96.9 |
-| function | tt, ss_cold, ff_hot | 16.4, 15.9, 16.0 (leak decks, comparator-path deck, 1.2 us of the whole circuit; the run is now 1.315 us, about 8 % more of its transient): 48.3 |
-| twotone | tt, ss_cold, ff_hot | 6.2, 6.1, 6.0 (whole circuit at 2.5 ps, and the model): 18.3 |
-| gain | tt, ss_cold, ff_hot | 5.1, 5.3, 5.0: 15.4 |
-| model_cal | tt, ss_cold, ff_hot | 4.9, 4.9, 4.7 (leak decks, comparator-path deck, FSM around the model): 14.5 |
-| model_gain | tt, ss_cold, ff_hot | 3.5, 3.6, 3.5 (path deck, whole-circuit gain deck, model): 10.6 |
-| stability | tt, ss_cold, ff_hot | 3.6, 3.6, 3.3: 10.5 |
-| detector | tt | 6.4 |
-| model | tt, ss_cold, ff_hot | 1.9, 1.9, 1.8 (path deck, model two-tone): 5.6 |
-| flow | one run, no corners | 5.2 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
-| current, fsm, s22, startup | | 0.8, 0.7, 0.2 and under 0.1: 1.8 |
-| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | about 0.15 a run (operating points of the I cell with its DAC): 2.2 |
-| planted faults (startup, degeneration, FSM) | | 190 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 7.9 to 8.5 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 122.2 |
+| function | tt, ss_cold, ff_hot | 22.1, 21.4, 21.9 (leak decks, comparator-path deck, 1.315 us of the whole circuit): 65.4 |
+| twotone | tt, ss_cold, ff_hot | 8.3, 8.2, 8.0 (whole circuit at 2.5 ps, and the model): 24.4 |
+| model_cal | tt, ss_cold, ff_hot | 5.9, 5.8, 5.8 (leak decks, comparator-path deck, FSM around the model): 17.5 |
+| gain | tt, ss_cold, ff_hot | 5.4, 5.4, 5.5: 16.3 |
+| stability | tt, ss_cold, ff_hot | 3.9, 4.5, 4.7: 13.1 |
+| model_gain | tt, ss_cold, ff_hot | 4.0, 4.0, 4.0 (path deck, whole-circuit gain deck, model): 11.9 |
+| detector | tt | 8.6 |
+| model | tt, ss_cold, ff_hot | 2.2, 2.2, 2.2 (path deck, model two-tone): 6.5 |
+| flow | one run, no corners | 5.7 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
+| current, fsm, s22, startup | | 1.0, 0.9, 0.2 and 0.1: 2.2 |
+| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | under 0.1 a run (operating points of the I cell with its DAC): 0.9 |
+| planted faults (startup, degeneration, FSM) | | 282 s of wall time in all |
 
-The sign-off runs add up to 234 CPU minutes against the plan's 360, and `bash .ci/run` took
-35 min 9 s of wall time (238 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+The sign-off runs add up to 295 CPU minutes against the plan's 360, and `bash .ci/run` took
+45 min 21 s of wall time (303 CPU minutes of user and system time, `/usr/bin/time -v`) against the
 plan's 60 minutes and the specification's aim of 30, which stays open in signoff/pending
-(ci_time). The spec check took 31 min 40 s: the three function runs and the five tt cal samples
-start together, the other cal samples follow five at a time, and the detector and twotone benches
-end last. Each bench took 7 to 25 % longer than in the clean-clone CI of commit 4d2b810 (32 min
-20 s, 207 CPU minutes of sign-off runs, without the flow), the benches that start later the more;
-the cause was not traced. Alone the flow bench takes 5.0 minutes.
-An earlier clean-clone CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's
-trtol of 1, took 630 CPU minutes and 97 minutes of wall time; Design failures, "CI over its time"
-and "Steps rejected under gear and under XSPICE's trtol", give the causes and the cuts.
-`signoff sim signoff/upmix.toml BENCH --corner CORNER` runs one of these by itself.
+(ci_time); the spec check took 40 min 16 s. On a machine of 2 cores, whose 120 minutes hold about
+220 CPU minutes of sign-off runs, these 295 would not fit. The same benches took 234 CPU minutes
+in the clean-clone CI of commit 454c815 (35 min 9 s): each run takes 5 to 35 % longer here,
+the cal samples and function runs the most, on a circuit whose decks differ from that commit's
+by the preamplifier's reference, the bias block's areas and the trim DAC's replica; the cause
+was not traced. An earlier clean-clone CI, with the whole-circuit decks under gear at reltol
+1e-4 and XSPICE's trtol of 1, took 630 CPU minutes and 97 minutes of wall time; Design failures,
+"CI over its time" and "Steps rejected under gear and under XSPICE's trtol", give the causes and
+the cuts. `signoff sim signoff/upmix.toml BENCH --corner CORNER` runs one of these by itself.
 
 ## Ports of tx_top
 

@@ -392,6 +392,23 @@ drawn at twice the width and length (the same W/L, four times the area), the sam
 0.491 to 0.515 mA and 0.529 to 0.550 mS, and the gain bench's five samples at tt give 9.20 to 9.57
 dB (`signoff sim signoff/upmix.toml gain --samples 5 --corner tt`, extracted core).
 
+At ss_cold the spread stayed at plus or minus 0.56 dB: the gain bench's five samples gave 8.47,
+8.31, 8.14, 7.35 and 8.41 dB (`signoff sim signoff/upmix.toml gain --samples 5 --corner ss_cold`,
+extracted core, 86 reference units in the trim DAC), sample 4 with its tail at 0.297 mA against
+0.314 to 0.317 and stage 2 at 5.39 mA. The trim_range deck, which holds the bias block and one Gm
+cell and runs in seconds, gave that sample's gm as 0.468 mS against 0.499 to 0.506. With the
+kit's mm_ok=0 on every device of the bias block (in a copy of the tree) the five samples fell
+within 0.487 to 0.500 mS; the other samples moved as well, so turning one device's mismatch off
+appears to shift the draws of the devices after it, and such runs only bound a block's share.
+Sizes keep the draws, so the cause was traced by growing devices instead: the core's 2 um devices
+and every mirror of vp and vn at 4 um with the same W/L brought sample 4 to 0.480 mS, and the core
+resistor at 4/40 um from 2/20 um to 0.483 mS against 0.500 to 0.506; in a constant-gm core I R is
+about half the input device's overdrive, so its threshold and sheet errors move the current by
+twice their relative size. The cascodes at four times their area moved it by 0.3 % more and were
+left as they were. The gain bench's five ss_cold samples then give 7.67 to 8.50 dB (plus or minus
+0.42 dB; same command, the bias block of commit 7ed675f with the trim DAC at 86 units), and the
+current bench at tt 23.71 mA. The last 4 % of sample 4 was not traced.
+
 ## Trim range short at the low-supply corners
 
 The trim_range bench's first run, on the DAC as it was, gave a range of 25.0 mV at ss_cold sample 1
@@ -405,8 +422,14 @@ replica, replica tails 2 um long with their input pair centred on 0.2 V at 1.08 
 the DAC 16 um long, and 88 reference units for 1.10 mV at tt. A replica drive of 64 mV or less
 followed the triode tails better but doubled the subtracting mirror's error and was dropped. With
 the larger bias mirrors of "Gain spread under mismatch" the range is 31.4 mV at the lowest of
-fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them,
-so the crossing stays open in signoff/pending.
+fifteen samples (ss_cold), but 27.98 mV at ss_hot without mismatch, 0.5 mV less than before them.
+86 reference units gave 28.14 to 29.09 mV at ss_hot over five samples, until the bias core grew
+to four times its area (below, "Gain spread under mismatch"), which raised the main cell's gm at
+ss_hot to 0.863 to 0.908 mS and left 27.91 mV. 84 units, an LSB of 1.13 to 1.16 mV at tt, give at
+least 28.36 mV at ss_hot, 33.22 mV at the other four crossings and 32.97 mV at the CI corners
+(`signoff sim crossings/upmix.toml trim_range` at the five crossings and `signoff sim
+signoff/upmix.toml trim_range` at the three corners, five samples each, code of commit 7ed675f,
+extracted core).
 
 ## Function bench's tone before the longest resume
 
