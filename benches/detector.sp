@@ -24,7 +24,7 @@ vpin vdd vdd_det 0
 
 * bias, the outputs of other blocks on their own diodes
 xbias ibn_mix ibn_pre ibn_det ibp_mix ibp_dac_i ibp_dac_q ibp_det vdd 0 bias
-xdn_mix ibn_mix ibn_mix 0 0 sg13_lv_nmos w=3.5u l=2u ng=1
+xdn_mix ibn_mix ibn_mix 0 0 sg13_lv_nmos w=14u l=2u ng=4
 xdp_mix ibp_mix ibp_mix vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
 xdp_dac_i ibp_dac_i ibp_dac_i vdd vdd sg13_lv_pmos w=200u l=2u ng=40
 xdp_dac_q ibp_dac_q ibp_dac_q vdd vdd sg13_lv_pmos w=200u l=2u ng=40

@@ -3,7 +3,7 @@
 + fi_p fi_n fq_p fq_n ibn ibp vdd vss
 
 * bias references, 50 uA each from the bias block
-xdn ibn ibn vss vss sg13_lv_nmos w=3.5u l=2u ng=1
+xdn ibn ibn vss vss sg13_lv_nmos w=14u l=2u ng=4
 xdp ibp ibp vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; the tails' length and finger
 
 * PMOS tails, 0.53 mA each (10.6x). Their mismatch over the 0.59 mS of the Gm stage sets the
@@ -15,12 +15,13 @@ xti_n si_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
 xtq_p sq_p ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
 xtq_n sq_n ibp vdd vdd sg13_lv_pmos w=528u l=0.5u ng=106
 
-* NMOS fold sinks, 0.85 mA each (17x), leaving 0.32 mA a side in the quads; 120 um2 for
-* about 3 mV of offset (1 sigma)
-xsi_p fi_p ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
-xsi_n fi_n ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
-xsq_p fq_p ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
-xsq_n fq_n ibn vss vss sg13_lv_nmos w=60u l=2u ng=17
+* NMOS fold sinks, 0.85 mA each (17x), leaving 0.32 mA a side in the quads. Four times the
+* width of the first cut, with their diode, for a Vdsat of 0.24 V at ss_hot against 0.40 V:
+* there the narrow sinks left saturation first and the output P1dB missed -4 dBm
+xsi_p fi_p ibn vss vss sg13_lv_nmos w=240u l=2u ng=68
+xsi_n fi_n ibn vss vss sg13_lv_nmos w=240u l=2u ng=68
+xsq_p fq_p ibn vss vss sg13_lv_nmos w=240u l=2u ng=68
+xsq_n fq_n ibn vss vss sg13_lv_nmos w=240u l=2u ng=68
 
 xcore bbi_p bbi_n bbq_p bbq_n gi_p gi_n gq_p gq_n si_p si_n sq_p sq_n fi_p fi_n fq_p fq_n
 + mix_p mix_n vss mixer_core

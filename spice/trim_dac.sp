@@ -44,9 +44,9 @@ xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
 * five mismatch samples, range at least 28.36 mV at ss_hot, where the main cell's triode tails
 * raise its gm to 0.87 mS, and 32.97 mV elsewhere (extracted core; signoff sim signoff/upmix.toml
 * trim_range, and crossings/upmix.toml for the crossings). 88 units left ss_hot at 27.7 mV
-xdr ref ref vss vss sg13_lv_nmos w=42u l=16u ng=84
+xdr ref ref vss vss sg13_lv_nmos w=39u l=16u ng=78
 
-* binary units, 1/84 of the reference diode each; the fixed unit makes code 32 balanced
+* binary units, 1/78 of the reference diode each; the fixed unit makes code 32 balanced
 xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 xu1 n1 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
 xu2 n2 ref vss vss sg13_lv_nmos w=2u l=16u ng=4
