@@ -32,10 +32,10 @@ Status says what has been run on this design so far.
      - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
-     - P1dB met: +1.88, -0.39 and +3.22 dBm at tt, ss_cold and ff_hot on the extracted core
-       (clean-clone CI of commit 7ed675f), with the tails redrawn 528/0.5 um. Headroom open: at
-       the -4 dBm input the tails are 0.051 V short of saturation at ss_cold and M1 0.061 V short
-       at ff_hot, and at ss_hot the tails 0.126 V and the sinks 0.138 V; three recorded
+     - P1dB met: +1.85, -0.34 and +3.05 dBm at tt, ss_cold and ff_hot on the extracted core
+       (clean-clone CI of commit b6777b6), with the tails redrawn 528/0.5 um and the fold sinks
+       240/2 um. Headroom open: at the -4 dBm input the tails are 0.052 V short of saturation at
+       ss_cold and M1 0.034 V short at ff_hot, and at ss_hot the tails 0.120 V; three recorded
        attempts and the headroom sum at 1.08 V leave the tails short at the low-supply corners
        (Design failures, "Gm stage headroom, an attempt taken and withdrawn" and "Gm stage
        headroom, a wider input pair"; signoff/pending)
@@ -48,7 +48,7 @@ Status says what has been run on this design so far.
      - gain bench prints the stage 2 current; op1db_dbm at ss_cold
      - met at ss_cold: stage 2's reference is half threshold-referenced and half from the
        constant-gm core (the crossings fix of row 25), and it runs 6.99, 5.47 and 9.43 mA a side
-       at tt, ss_cold and ff_hot (gain bench, clean-clone CI of commit 7ed675f), -22 % and +35 %
+       at tt, ss_cold and ff_hot (gain bench, clean-clone CI of commit b6777b6), -22 % and +35 %
        from tt; the high side is beyond the plan's 25 % and costs current at ff_hot only
    * - 4
      - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
@@ -58,9 +58,9 @@ Status says what has been run on this design so far.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
      - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
        LSB spreads with corner" and "Trim range short at the low-supply corners") the cal bench
-       prints 1.08 to 1.18 mV at ss_cold, 1.11 to 1.20 mV at tt and 1.31 to 1.41 mV at ff_hot,
-       and at least 45.9 dBc after trim at ff_hot (extracted core, clean-clone CI of commit
-       7ed675f)
+       prints 1.19 to 1.31 mV at ss_cold, 1.19 to 1.28 mV at tt and 1.38 to 1.49 mV at ff_hot,
+       and at least 44.6 dBc after trim at ff_hot (extracted core, clean-clone CI of commit
+       b6777b6)
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.
@@ -205,8 +205,8 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        ss_cold and ff_hot (extracted core, clean-clone CI of commit 07e0e0b), all over 3 dB;
        the spread came from the bias block's small core and mirrors (Design failures, "Gain
        spread under mismatch"); with the core at 4 um and its resistor at 4/40 um the cal bench's
-       samples give 9.15 to 9.88, 7.67 to 8.50 and 8.27 to 8.87 dB at tt, ss_cold and ff_hot
-       (plus or minus 0.36, 0.42 and 0.30 dB; clean-clone CI of commit 7ed675f)
+       samples give 9.06 to 9.72, 7.53 to 8.31 and 8.16 to 8.71 dB at tt, ss_cold and ff_hot
+       (plus or minus 0.33, 0.39 and 0.28 dB; clean-clone CI of commit b6777b6)
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.
@@ -287,11 +287,12 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - `make crossings`, gain bench at the three corners
      - gain met: the causes separated (about 2 dB each from rppd wcs and cap_cmim wcs at ff, 1.32
        V, 85 C), the preamplifier's reference half from the constant-gm core and stage 1's tank
-       centred near 5.3 GHz; the gain is 5.60 to 12.06 dB at the five crossings (the signal-path
-       benches of `make crossings` on the code of commit 7ed675f, extracted core) and the output
-       P1dB -2.40 dBm at ff_passive_wcs. Open: the output P1dB at ss_hot, -4.68 dBm, set by the
-       Gm stage's headroom, after three recorded attempts (Design failures, "Gain and P1dB at the
-       crossings" and the two on the Gm stage's headroom; signoff/pending)
+       centred near 5.3 GHz; the fold sinks widened for the output P1dB at ss_hot. The gain is
+       5.60 to 11.96 dB and the output P1dB -3.97 to +1.44 dBm at the five crossings (the
+       signal-path benches of `make crossings` on the circuit of commit b6777b6, extracted core),
+       met at every one; at ss_hot only 0.03 dB above the row, short of the 1 dB aimed at (Design
+       failures, "Gain and P1dB at the crossings" and "Fold sinks out of saturation at ss_hot";
+       signoff/pending)
    * - 26
      - The detector's rows run at tt only, with the comparator's offset and level limit typed in.
      - serious
@@ -355,11 +356,12 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - serious
      - A short DAC-plus-Gm deck printing lsb_mv and range_mv with a row of the project's own.
      - that deck at three corners and five crossings
-     - met: the trim_range bench and row (at least 28 mV, five samples at each CI corner), 32.97
-       mV lowest at the CI corners (clean-clone CI of commit 7ed675f) and 28.36 mV lowest at the
+     - met: the trim_range bench and row (at least 28 mV, five samples at each CI corner), 35.31
+       mV lowest at the CI corners (clean-clone CI of commit b6777b6) and 28.52 mV lowest at the
        crossings (ss_hot; `signoff sim crossings/upmix.toml trim_range` on the same code); the
-       replica reworked to follow the main cell and 84 reference units (Design failures, "Trim
-       range short at the low-supply corners"); figures in the datasheet
+       replica reworked to follow the main cell and 78 reference units (Design failures, "Trim
+       range short at the low-supply corners" and "Fold sinks out of saturation at ss_hot");
+       figures in the datasheet
    * - 33
      - At the benches' 10 ps step the third-order products of a two-tone read a constant -40 dBc
        whatever the level, an integration floor, and a 5.3 GHz tone reads 0.6 dB low.

@@ -40,10 +40,10 @@ xm2_l4 l4 rep_l s_l s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
 * trim_range deck over the corners and crossings, schematic)
 xda d_h d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
 xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
-* 84 units: LSB 1.13 to 1.16 mV at tt, 1.06 to 1.09 at ss_cold and 1.36 to 1.40 at ff_hot over the
-* five mismatch samples, range at least 28.36 mV at ss_hot, where the main cell's triode tails
-* raise its gm to 0.87 mS, and 32.97 mV elsewhere (extracted core; signoff sim signoff/upmix.toml
-* trim_range, and crossings/upmix.toml for the crossings). 88 units left ss_hot at 27.7 mV
+* 78 units: LSB 1.20 to 1.23 mV at tt, 1.14 to 1.16 at ss_cold and 1.43 to 1.47 at ff_hot over the
+* five mismatch samples, range at least 28.52 mV at ss_hot, where the main cell's gm is highest,
+* and 35.21 mV elsewhere (extracted core; signoff sim signoff/upmix.toml trim_range, and
+* crossings/upmix.toml for the crossings). 84 units left ss_hot at 27.3 mV with the wide sinks
 xdr ref ref vss vss sg13_lv_nmos w=39u l=16u ng=78
 
 * binary units, 1/78 of the reference diode each; the fixed unit makes code 32 balanced

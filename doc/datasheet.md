@@ -7,16 +7,16 @@ baseband DC offset of each Gilbert cell with a 6-bit DAC until an on-chip detect
 carrier, then disables the detector and holds the codes. The Gm stages are linearised by
 triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
-At the typical corner it gives 9.5 dB of conversion gain, +1.9 dBm output P1dB and 45 to 54 dBc of
-carrier suppression after calibration under mismatch, from 23.7 mA at 1.2 V with the detector off.
-The calibration ends 7.9 us after reset release.
+At the typical corner it gives 9.4 dB of conversion gain, +1.8 dBm output P1dB and 45 to 53 dBc of
+carrier suppression after calibration under mismatch, from 23.8 mA at 1.2 V with the detector off.
+The calibration ends 8.2 us after reset release.
 
 Every figure here names its run and its source. "Extracted core" is the whole circuit with the
 mixer core's C extraction and every other block's schematic (transistors with the kit's junction
 areas, and estimated wire loads on the top-level nets). "Schematic" is a block without the mixer
 core. "Model" is the Verilog-A model (model/upmix_tx.va), whose parameters each model bench fits
 from short block decks on the extracted core at its own corner. Unless a figure says otherwise it
-comes from the clean-clone CI of commit 7ed675f on 2026-12-25 (`bash .ci/run` with an empty
+comes from the clean-clone CI of commit b6777b6 on 2026-12-25 (`bash .ci/run` with an empty
 HOME), and `signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
 
 ## Block diagram
@@ -97,35 +97,35 @@ baseband DC voltage that gives the measured carrier. A figure "printed" has no l
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 9.46 dB | 8.07 dB | 8.55 dB | extracted core | gain |
-| Conversion gain, each of 5 mismatch samples | at least 3 dB | 9.15 to 9.88 dB | 7.67 to 8.50 dB | 8.27 to 8.87 dB | extracted core | cal |
-| Output P1dB | at least -4 dBm | +1.88 dBm | -0.39 dBm | +3.22 dBm | extracted core | gain |
-| Upper sideband over image, no mismatch | printed | 65.8 dB | 60.0 dB | 67.1 dB | extracted core | gain |
-| Sideband rejection, 5 samples | at least 28 dB | 50.93 to 65.50 dB | 49.83 to 64.92 dB | 53.36 to 63.78 dB | extracted core | cal |
-| Carrier suppression after calibration, 5 samples | at least 35 dBc | 45.19 to 54.31 dBc | 42.73 to 53.11 dBc | 45.95 to 56.88 dBc | extracted core | cal |
-| Carrier suppression after calibration, stretch | at least 45 dBc | met, lowest 45.19 dBc | unmet, lowest 42.73 dBc | met, lowest 45.95 dBc | extracted core | cal |
-| Carrier suppression before trim (codes 32, 32) | printed | 23.41 to 34.15 dBc | 24.27 to 33.49 dBc | 21.58 to 46.59 dBc | extracted core | cal |
-| Equivalent offset before trim | printed | 2.47 to 8.51 mV | 2.67 to 7.70 mV | 0.59 to 10.50 mV | extracted core | cal |
-| Equivalent offset after trim | printed | 0.24 to 0.69 mV | 0.28 to 0.92 mV | 0.18 to 0.64 mV | extracted core | cal |
-| Trim LSB, I and Q | printed | 1.11 to 1.20 mV | 1.08 to 1.18 mV | 1.31 to 1.41 mV | extracted core | cal |
-| Trim range of the I DAC, 5 samples | at least 28 mV | 34.92 to 35.78 mV | 32.97 to 33.66 mV | 42.15 to 43.51 mV | extracted core | trim_range |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 50.25 dBc | 41.20 dBc | 43.54 dBc | extracted core | function |
+| Conversion gain | at least 3 dB | 9.36 dB | 7.93 dB | 8.44 dB | extracted core | gain |
+| Conversion gain, each of 5 mismatch samples | at least 3 dB | 9.06 to 9.72 dB | 7.53 to 8.31 dB | 8.16 to 8.71 dB | extracted core | cal |
+| Output P1dB | at least -4 dBm | +1.85 dBm | -0.34 dBm | +3.05 dBm | extracted core | gain |
+| Upper sideband over image, no mismatch | printed | 65.1 dB | 62.0 dB | 66.9 dB | extracted core | gain |
+| Sideband rejection, 5 samples | at least 28 dB | 49.97 to 74.34 dB | 48.54 to 62.80 dB | 50.31 to 60.70 dB | extracted core | cal |
+| Carrier suppression after calibration, 5 samples | at least 35 dBc | 44.80 to 52.79 dBc | 39.43 to 54.46 dBc | 44.56 to 60.69 dBc | extracted core | cal |
+| Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 44.80 dBc | unmet, lowest 39.43 dBc | unmet, lowest 44.56 dBc | extracted core | cal |
+| Carrier suppression before trim (codes 32, 32) | printed | 22.89 to 27.56 dBc | 22.96 to 30.14 dBc | 20.19 to 26.60 dBc | extracted core | cal |
+| Equivalent offset before trim | printed | 5.28 to 9.04 mV | 3.92 to 8.96 mV | 5.89 to 12.33 mV | extracted core | cal |
+| Equivalent offset after trim | printed | 0.29 to 0.72 mV | 0.24 to 1.34 mV | 0.12 to 0.74 mV | extracted core | cal |
+| Trim LSB, I and Q | printed | 1.19 to 1.28 mV | 1.19 to 1.31 mV | 1.38 to 1.49 mV | extracted core | cal |
+| Trim range of the I DAC, 5 samples | at least 28 mV | 37.26 to 38.16 mV | 35.31 to 36.06 mV | 44.31 to 45.65 mV | extracted core | trim_range |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 46.78 dBc | 39.45 dBc | 49.33 dBc | extracted core | function |
 | Final code against the model's code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | extracted core and model | function |
-| Calibration time from reset release at 25 MHz | at most 10 us | 7.91 us | 7.91 us | 7.99 us | model with the FSM | model_cal |
-| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 11.63 dBm | 9.06 dBm | 12.90 dBm | model | model |
-| Model gain against the transistors' | at most 1 dB | 0.13 dB | 0.50 dB | 0.13 dB | model and extracted core | model_gain |
-| Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.67 dB | 1.10 dB | 0.68 dB | model and extracted core | twotone |
-| Transistors' OIP3 near 60 and 70 MHz | printed | 10.91 dBm | 10.07 dBm | 12.19 dBm | extracted core | twotone |
-| Supply current, detector disabled | at most 26 mA | 23.71 mA | | | extracted core | current |
+| Calibration time from reset release at 25 MHz | at most 10 us | 8.15 us | 8.23 us | 8.07 us | model with the FSM | model_cal |
+| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 11.61 dBm | 9.18 dBm | 12.74 dBm | model | model |
+| Model gain against the transistors' | at most 1 dB | 0.12 dB | 0.46 dB | 0.15 dB | model and extracted core | model_gain |
+| Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.69 dB | 0.88 dB | 0.58 dB | model and extracted core | twotone |
+| Transistors' OIP3 near 60 and 70 MHz | printed | 10.86 dBm | 9.97 dBm | 12.12 dBm | extracted core | twotone |
+| Supply current, detector disabled | at most 26 mA | 23.85 mA | | | extracted core | current |
 | Output return loss at 5.25 GHz, stretch | better than -10 dB | unmet, -7.61 dB | unmet, -5.88 dB | unmet, -8.99 dB | extracted core | s22 |
 | Bias start-up after a 100 us ramp, over forced start, -20 and 85 C | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic | startup |
-| Stability, largest tone after a kick | at most 1 mV | 18.8 uV | 15.6 uV | 15.3 uV | extracted core | stability |
+| Stability, largest tone after a kick | at most 1 mV | 17.6 uV | 15.0 uV | 14.8 uV | extracted core | stability |
 | Detector gain step | 12 to 16 dB | 14.63 dB | | | schematic | detector |
 | Detector dead zone, 1 LSB = 1 mV peak at the tap | at most 1 LSB squared | 0.60 | | | schematic | detector |
 | Detector saturation, high and low gain | at least 10 and 50 LSB | 10.63 and 54.26 LSB | | | schematic | detector |
 | Detector load on each stage 2 drain, enabled and disabled | at most 15 fF | 12.42 and 12.28 fF | | | schematic | detector |
-| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 3.85 and 19.68 | 4.63 and 21.65 | 3.98 and 19.89 | detector and leak decks, extracted core | model_cal |
-| Mixer core Gm cell transconductance | 0.47 to 0.6 mS | 0.542 mS | 0.496 mS | 0.583 mS | extracted | gm (signoff/mixer_core.toml) |
+| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 3.65 and 18.62 | 4.29 and 20.05 | 3.82 and 19.10 | detector and leak decks, extracted core | model_cal |
+| Mixer core Gm cell transconductance | 0.47 to 0.6 mS | 0.532 mS | 0.482 mS | 0.588 mS | extracted | gm (signoff/mixer_core.toml) |
 | Mixer core DRC, LVS and extraction | clean and matched | passed, 1419 um2 | | | extracted | signoff run signoff/mixer_core.toml |
 | FSM self-checking bench around the model | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | fsm |
 | FSM reset test in Icarus | 0 failures | 0 | | | logic | fsm |
@@ -153,12 +153,12 @@ comparator's offset, a tie or a saturated pair of levels always undoes a trial. 
 becomes the held sample and sets the direction. A trial whose clamped code equals the present code
 is skipped. An undone trial takes 4 cycles and a kept one 6, and at most 40 trials and 4 track
 slots follow the start. The detector is then disabled, cal_done rises and the codes hold.
-The model with the FSM in d_cosim ends 7.91 us after reset release at tt and ss_cold and 7.99 us
-at ff_hot, against the 10 us limit.
+The model with the FSM in d_cosim ends 8.15, 8.23 and 8.07 us after reset release at tt, ss_cold
+and ff_hot, against the 10 us limit.
 
 Each trim DAC steers 63 binary units between the two fold nodes of its cell, plus one fixed unit
 to the negative side, so code 32 is balanced and one code moves the equivalent offset by about
-1.14 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
+1.2 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
 main cell's device lengths and finger widths, driven by 256 mV from an rppd divider of vdd, so
 the LSB follows the Gm stage and scales with vdd. The DAC reaches the fold nodes through 2.9 kohm
 with 0.49 pF to ground on its side, because its own code-dependent capacitance on the fold nodes
@@ -172,8 +172,8 @@ common mode of the two stages has no high-Q loop to oscillate in. The follower t
 hold capacitor settles the held node within 0.5 mV in the 35 ns track pulse.
 
 The function bench runs the last calibration steps on the whole circuit with the FSM in d_cosim,
-from the model's codes with Q moved 2 LSB away. At tt the trial at Q code 52 is undone, 48 is
-kept, and 47 and 49 are undone, so the codes end at the model's 21 and 48.
+from the model's codes with Q moved 2 LSB away. At tt the trial at Q code 51 is undone, 47 is
+kept, and 46 and 48 are undone, so the codes end at the model's 22 and 47.
 
 ![Last calibration steps at tt: code_q, and the detector's square-law output (live) and held sample with each strobe's decision](calibration.png)
 
@@ -181,7 +181,7 @@ The cal bench measures each mismatch sample's leakage on the transistors, runs t
 the model that carries it, and then transmits at the codes found. The spectrum below is the sample
 with the least carrier suppression at tt.
 
-![Output spectrum after calibration at tt, lowest of five mismatch samples: 45.2 dBc of carrier and 50.9 dBc of image](spectrum.png)
+![Output spectrum after calibration at tt, lowest of five mismatch samples: 44.8 dBc of carrier and 74.3 dBc of image](spectrum.png)
 
 ## Signal path
 
@@ -189,8 +189,8 @@ The baseband drives a folded Gm stage in each Gilbert cell. The PMOS input pair 
 fingers) is degenerated by two series PMOS triode devices M2 (5.3/0.3 um) whose gates sit on the
 inputs, so the differential current stays linear while one side's degeneration device leaves
 triode. beta1/beta2 is 4.7 (a = 2.18). PMOS tails of 0.53 mA at tt (528/0.5 um) feed the pair
-from vdd, and NMOS sinks of 0.85 mA at the fold nodes leave 0.32 mA a side for the NMOS switching
-quad. The Q cell's quad is crossed onto the shared LC load, so that with LO_I = cos, LO_Q = sin,
+from vdd, and NMOS sinks of 0.85 mA (240/2 um) at the fold nodes leave 0.32 mA a side for the NMOS
+switching quad. The Q cell's quad is crossed onto the shared LC load, so that with LO_I = cos, LO_Q = sin,
 I = cos and Q = sin the output is the upper sideband.
 
 The mixer load (2.5 nH, Q = 10, tuned by cap_cmim and loaded by rppd) feeds two cascoded class A
@@ -203,10 +203,10 @@ drain load into 50 ohm.
 ![Output power and conversion gain against input at the three corners, 50 MHz tone](compression.png)
 
 At the input that gives -4 dBm out the gain bench prints Vds - Vdsat of M1, a tail, a switch and a
-fold sink: +0.089, +0.009, +0.522 and +0.050 V at tt, +0.224, -0.051, +0.544 and +0.011 V at
-ss_cold, and -0.061, +0.030, +0.493 and +0.032 V at ff_hot. The P1dB row is met at every corner. The
+fold sink: +0.109, +0.009, +0.540 and +0.184 V at tt, +0.237, -0.052, +0.556 and +0.113 V at
+ss_cold, and -0.034, +0.030, +0.512 and +0.214 V at ff_hot. The P1dB row is met at every corner. The
 negative margins are open (gm_headroom). Over the compression sweep, up to five times the rated
-input, the inductor loads swing the stage 2 drains up to 1.770, 1.507 and 1.927 V peak at tt,
+input, the inductor loads swing the stage 2 drains up to 1.767, 1.508 and 1.915 V peak at tt,
 ss_cold and ff_hot (gain bench, drain_peak_v). The kit's voltage rating has not been read against
 these figures.
 
@@ -262,7 +262,7 @@ The stability bench kicks every tuned stage of the whole circuit with 300 uA for
 at the last 45 ns of a 60 ns run for tones at the preamplifier's and the detector's stage 2 drains,
 common mode and differential, with the LO on and off and the detector enabled and disabled. It
 integrates with trap, because gear damps a marginal oscillation (Design failures, "Gear damping
-hides a marginal oscillation"). The largest tone is 18.8 uV at tt, 15.6 uV at ss_cold and 15.3 uV
+hides a marginal oscillation"). The largest tone is 17.6 uV at tt, 15.0 uV at ss_cold and 14.8 uV
 at ff_hot, each with the LO on and the detector enabled (extracted core). On the detector before
 its fix the same bench read 1381 mV, a 6.04 GHz common-mode tone at the detector's stage 2 drains.
 
@@ -286,34 +286,35 @@ the mixer load's capacitor is sized for the extracted core.
 outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.08 V, 85 C),
 ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V, -20 C, res
 and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are judged as at
-the three corners. The table below is from its signal-path benches on the code of commit 7ed675f,
-`signoff sim crossings/upmix.toml gain current startup stability trim_range --corner ...` at the
-five crossings with eight runs at a time (five mismatch samples a crossing for trim_range); the
-detector bench, which `make crossings` also runs, was not run in it.
+the three corners. The table below is from its signal-path benches on the circuit of commit
+b6777b6, `signoff sim crossings/upmix.toml gain current startup stability --corner ...` and the
+same for trim_range (five mismatch samples a crossing), eight runs at a time; the detector bench,
+which `make crossings` also runs, was not run in it.
 
 | Figure (limit) | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
-| Gain (at least 3 dB) | 6.32 | 12.06 | 8.57 | 10.54 | 5.60 |
-| Output P1dB (at least -4 dBm) | -4.68, missed | +1.50 | +0.03 | +0.29 | -2.40 |
+| Gain (at least 3 dB) | 7.21 | 11.96 | 8.56 | 10.63 | 5.60 |
+| Output P1dB (at least -4 dBm) | -3.97 | +1.44 | +0.26 | +0.67 | -2.45 |
 | Stage 2 current, mA a side | 6.68 | 6.75 | 7.14 | 6.81 | 7.14 |
-| Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.163, -0.126, -0.138 | -0.046, +0.227, +0.265 | +0.040, -0.086, -0.060 | +0.314, -0.060, -0.044 | -0.147, +0.057, +0.116 |
-| Supply current (at most 26 mA) | 22.49 | 22.59 | 24.66 | 22.69 | 24.68 |
+| Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.218, -0.120, -0.016 | -0.023, +0.228, +0.366 | +0.072, -0.085, +0.074 | +0.326, -0.059, +0.061 | -0.127, +0.059, +0.279 |
+| Supply current (at most 26 mA) | 22.92 | 22.78 | 25.03 | 22.74 | 24.90 |
 | Bias start-up ratio (0.9 to 1.1), -20 and 85 C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Stability (at most 1 mV), uV | 3.6 | 30.6 | 7.1 | 12.7 | 10.1 |
-| Trim range, five samples (at least 28 mV) | 28.36 to 28.85 | 36.81 to 37.79 | 33.22 to 33.86 | 33.62 to 34.93 | 43.56 to 44.49 |
-| Trim LSB, five samples, mV | 0.91 to 0.93 | 1.19 to 1.22 | 1.07 to 1.09 | 1.09 to 1.13 | 1.40 to 1.44 |
+| Stability (at most 1 mV), uV | 3.7 | 30.0 | 7.1 | 13.8 | 9.7 |
+| Trim range, five samples (at least 28 mV) | 28.52 to 29.17 | 38.53 to 39.67 | 35.21 to 35.81 | 35.63 to 37.19 | 45.25 to 46.13 |
+| Trim LSB, five samples, mV | 0.92 to 0.94 | 1.25 to 1.28 | 1.14 to 1.16 | 1.15 to 1.20 | 1.46 to 1.49 |
 
-Before the preamplifier's rework the same gain bench gave 2.88 dB and -4.78 dBm at
-ff_passive_wcs and 5.72 dB and -5.02 dBm at ss_hot. The output P1dB at ss_hot is set by the Gm
-stage, whose tails and fold sinks leave saturation first at 1.08 V and 85 C; it stays open with
-the Gm stage's headroom after three recorded attempts (Design failures, "Gm stage headroom, an
-attempt taken and withdrawn" and "Gm stage headroom, a wider input pair"; signoff/pending). The
-trim range holds at every crossing with 84 reference units, 0.36 mV above its row at ss_hot,
-where the main cell's gm is highest (Design failures, "Trim range short at the low-supply
-corners"). The earlier run of the detector bench at the crossings, under gear at reltol 1e-4
-and with its tt level limit, gave no figure at ss_hot and ff_low and missed its saturation rows
-at ff_cold, ss_passive_bcs and ff_passive_wcs; it was not repeated here, and its rework in trim
-codes is open (Design failures, "Gain and P1dB at the crossings"; signoff/pending).
+Every row is met at every crossing. The output P1dB at ss_hot meets its row by 0.03 dB, short of
+the design aim of 1 dB above it: the fold sinks, widened for it, are now 0.016 V short there and
+the tails still 0.120 V, and by the headroom sum the tails cannot reach saturation at 1.08 V with
+the input common mode of the ports table (Design failures, "Fold sinks out of saturation at
+ss_hot" and the two on the Gm stage's headroom). Before the preamplifier's rework the same gain
+bench gave 2.88 dB and -4.78 dBm at ff_passive_wcs and 5.72 dB and -5.02 dBm at ss_hot. The trim
+range holds at every crossing with 78 reference units, 0.52 mV above its row at ss_hot, where the
+main cell's gm is highest (Design failures, "Trim range short at the low-supply corners"). The
+earlier run of the detector bench at the crossings, under gear at reltol 1e-4 and with its tt
+level limit, gave no figure at ss_hot and ff_low and missed its saturation rows at ff_cold,
+ss_passive_bcs and ff_passive_wcs; it was not repeated here, and its rework in trim codes is open
+(Design failures, "Gain and P1dB at the crossings"; signoff/pending).
 
 ## Recorded runs
 
@@ -337,10 +338,10 @@ printed no figure and exited 1. The unit tests remove each report the script rea
 ## Open items
 
 The open items and their reasons are in signoff/pending, which CI prints. In short: the carrier
-suppression stretch row is unmet at ss_cold and the output return loss stretch row at every
-corner; the detector's window is 3.9 to 4.6 codes in high gain and 19.7 to 21.7 codes in low gain
-against the plan's 10 and 50, its comparator's offset and level limit are typed from tt runs, and
-its square law adds both sides; the Gm stage's tails, sinks and M1 lack headroom at the -4 dBm
-input at some corners and crossings, and with them the output P1dB misses its row at ss_hot;
-stage 2's current spreads +35 % from tt at ff_hot against the plan's 25 %; and CI takes longer
-than the specification's aim of 30 minutes.
+suppression and output return loss stretch rows are unmet at every corner; the detector's window
+is 3.7 to 4.3 codes in high gain and 18.6 to 20.1 codes in low gain against the plan's 10 and 50,
+its comparator's offset and level limit are typed from tt runs, and its square law adds both
+sides; the Gm stage's tails and M1 lack headroom at the -4 dBm input at some corners and
+crossings, so the output P1dB at ss_hot meets its row by only 0.03 dB; stage 2's current spreads
++35 % from tt at ff_hot against the plan's 25 %; and CI takes longer than the specification's aim
+of 30 minutes.

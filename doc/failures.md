@@ -429,7 +429,8 @@ ss_hot to 0.863 to 0.908 mS and left 27.91 mV. 84 units, an LSB of 1.13 to 1.16 
 least 28.36 mV at ss_hot, 33.22 mV at the other four crossings and 32.97 mV at the CI corners
 (`signoff sim crossings/upmix.toml trim_range` at the five crossings and `signoff sim
 signoff/upmix.toml trim_range` at the three corners, five samples each, code of commit 7ed675f,
-extracted core).
+extracted core). The fold sinks widened later for the output P1dB at ss_hot raised the cell's gm
+there again, and the reference went to 78 units ("Fold sinks out of saturation at ss_hot").
 
 ## Function bench's tone before the longest resume
 
@@ -495,6 +496,35 @@ mode, the 0.21 V peak and the tail's 0.15 to 0.17 V Vdsat leaves M1 about 0.5 V 
 which is weak inversion for any practical width. The tails' margin at the low-supply corners is
 out of reach in this Gm stage at its input common mode. gm_headroom stays open with the figures
 of the gain bench.
+
+## Fold sinks out of saturation at ss_hot
+
+At ss_hot (ss, 1.08 V, 85 C) the output P1dB was -4.68 dBm against -4 dBm (gain bench of the
+crossings on commit 7ed675f, extracted core), with the fold sinks 0.138 V and the tails 0.126 V
+short of saturation at the -4 dBm input. The 60/2 um sinks ran at a Vdsat of 0.40 V there, since
+slow NMOS at 85 C carry their current at a large overdrive. A larger share of the preamplifier's
+reference from the bias core (three quarters against half) was tried first: stage 2 at ss_hot
+moved from 6.68 to 6.73 mA and the P1dB not at all, while the supply current at ff_low and
+ff_passive_wcs rose to 26.40 and 26.55 mA. Widening the sinks alone multiplied their current, as
+they mirror the 3.5/2 um diode, and starved the quads (gain 1.0 to 4.7 dB at ss_passive_bcs).
+Widened with their diode at the same current, they gave -4.44, -4.13, -3.96 and -3.91 dBm at two,
+three, four and five times the width (gain bench at ss_hot, crossings configuration, extracted
+core). At four times the width the sinks' Vdsat at ss_hot is 0.24 V and the gain there rises from
+6.32 to 7.21 dB. The tails, still 0.12 V short, set the rest, so the P1dB meets its row at ss_hot
+by only 0.03 dB.
+
+The two-tone bench, whose null of an IM3 product at ss_cold stopped the earlier headroom attempt,
+reads -56.1 and -55.2 dBc at ss_cold with these sinks and 0.88 dB between the model and the
+transistors (`signoff sim signoff/upmix.toml twotone --corner ss_cold`). The sinks in saturation
+raise the main cell's gm at ss_hot, which cut the trim range there to 27.28 mV, so the trim DAC's
+reference went from 84 to 78 units, for at least 28.52 mV at ss_hot and an LSB of 1.20 to 1.23 mV
+at tt (trim_range bench, five samples a corner, code of commit b6777b6).
+
+The larger LSB costs the stretch row. In the clean-clone CI of commit b6777b6 the cal bench's
+lowest sample after calibration gives 44.80, 39.43 and 44.56 dBc at tt, ss_cold and ff_hot,
+against 45.19, 42.73 and 45.95 dBc with 84 units and the narrow sinks (clean-clone CI of commit
+7ed675f), so the 45 dBc stretch is now unmet at every corner while the 35 dBc row holds. The
+specification's P1dB row at a crossing was put ahead of the stretch.
 
 ## Comparator fault copies without the drawn core
 
