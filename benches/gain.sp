@@ -56,9 +56,10 @@ echo "sink_vdsat_v = $&sink_vdsat"
 tran 5p 115n 0 5p
 wrdata rated.txt v(rf_out)
 
-* compression sweep with a 50 MHz tone, one period after 10 ns of settling
+* compression sweep with a 50 MHz tone, one period after 10 ns of settling. The output P1dB is
+* referred to the lowest drive, a quarter of the rated one, so it must stay linear
 alterparam fb=50e6
-foreach scale 0.5 1 2 3 4 5
+foreach scale 0.25 1 2 3 4 5
   alterparam abb = {0.063*$scale}
   reset
   tran 5p 30n 0 5p

@@ -12,7 +12,7 @@ from upmix.transmit import RATED_AVAILABLE_DBM, BOTH_CHANNELS_DB, measure_transm
 from upmix.benchlog import printed_value, read_log  # noqa: E402
 from upmix.waveform import read_wrdata  # noqa: E402
 
-SWEEP_SCALES = ["0.5", "1", "2", "3", "4", "5"]
+SWEEP_SCALES = ["0.25", "1", "2", "3", "4", "5"]
 SWEEP_TONE = 50e6
 HEADROOM_OUTPUT_DBM = -4.0
 
@@ -39,6 +39,9 @@ def main():
         inputs.append(RATED_AVAILABLE_DBM + 20 * math.log10(float(scale)))
         outputs.append(tone.upper.power_dbm)
         sweeps.append(wave)
+    # the gain the rated drive has lost against the lowest; a third-order curve loses a
+    # sixteenth of that at the lowest drive, the P1dB's reference
+    print(f"rated_drop_db = {(outputs[0] - inputs[0]) - (outputs[1] - inputs[1]):.3f}")
     try:
         point = output_p1db(inputs, outputs)
         print(f"op1db_dbm = {point.output_dbm:.3f}")

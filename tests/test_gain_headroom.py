@@ -4,10 +4,9 @@ import math
 
 import pytest
 
+from benches.gain_post import SWEEP_SCALES as SCALES
 from upmix.linearity import margins_at_output
 from upmix.waveform import MeasurementError
-
-SCALES = ["0.5", "1", "2", "3", "4", "5"]
 
 
 def linear_sweep(gain_offset_dbm=-10.0):
@@ -39,7 +38,8 @@ def test_sweep_that_never_reaches_the_level_fails():
 
 def test_sweep_already_above_the_level_fails():
     with pytest.raises(MeasurementError, match="smallest input"):
-        margins_at_output(SCALES, linear_sweep(3.0), {"m3": [0.0] * 6}, -4.0)
+        # the smallest drive already gives -3 dBm
+        margins_at_output(SCALES, linear_sweep(-3.0 - 20 * math.log10(float(SCALES[0]))), {"m3": [0.0] * 6}, -4.0)
 
 
 def test_garbled_sweep_fails():

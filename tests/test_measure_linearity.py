@@ -57,6 +57,21 @@ def test_p1db_interpolates_between_points():
     assert point.output_dbm == pytest.approx(to_dbm(1.8 * compressed * 10 ** (-1 / 20)), abs=0.05)
 
 
+def test_p1db_refers_to_the_lowest_point():
+    # third-order compression on the gain bench's drive scales, 1 dB down at 2.2 times rated
+    # drive, where the third point (twice rated) is already 0.82 dB down: a mean over the three
+    # lowest points would put the output P1dB 0.44 dB high. The lowest point's own 0.01 dB moves
+    # the answer by 0.05 dB
+    scales = np.array([0.25, 1.0, 2.0, 3.0, 4.0, 5.0])
+    c = (1 - 10 ** (-1 / 20)) / 2.2**2
+    inputs = -17.0 + 20 * np.log10(scales)
+    outputs = inputs + 7.0 + 20 * np.log10(1 - c * scales**2)
+    point = output_p1db(inputs, outputs)
+    assert point.small_signal_gain_db == pytest.approx(7.0, abs=0.02)
+    assert point.input_dbm == pytest.approx(-17.0 + 20 * math.log10(2.2), abs=0.1)
+    assert point.output_dbm == pytest.approx(-17.0 + 20 * math.log10(2.2) + 6.0, abs=0.1)
+
+
 def test_p1db_moves_with_output_level():
     inputs, outputs = knee_sweep()
     assert output_p1db(inputs, outputs + 3.0).output_dbm == pytest.approx(-1.0)
@@ -70,7 +85,7 @@ def test_sweep_that_never_compresses_raises():
 
 @pytest.mark.parametrize(
     "inputs, outputs",
-    [([-20.0, -10.0, 0.0], [-15.0, -5.0, 2.0]), ([-20.0, -10.0, -10.0, 0.0], [-15.0, -5.0, -5.0, 2.0]),
+    [([-20.0, 0.0], [-15.0, 2.0]), ([-20.0, -10.0, -10.0, 0.0], [-15.0, -5.0, -5.0, 2.0]),
      ([-20.0, -15.0, -10.0, 0.0], [-15.0, math.nan, -5.0, 2.0]), ([-20.0, -15.0, -10.0], [-15.0, -10.0])],
 )
 def test_bad_compression_sweep_raises(inputs, outputs):

@@ -38,14 +38,15 @@ class CompressionPoint:
     small_signal_gain_db: float
 
 
-def output_p1db(input_dbm, output_dbm, small_signal_points: int = 3) -> CompressionPoint:
-    """Small-signal gain is the mean over the lowest inputs."""
+def output_p1db(input_dbm, output_dbm) -> CompressionPoint:
+    """The 1 dB drop is referred to the gain at the lowest input, which the sweep must hold
+    in the linear region. A mean over several low points would take in compressed ones."""
     inputs, outputs = _sweep(input_dbm, output_dbm)
-    if small_signal_points < 1 or inputs.size < small_signal_points + 1:
-        raise MeasurementError(f"{inputs.size} sweep points for {small_signal_points} small-signal points")
+    if inputs.size < 3:
+        raise MeasurementError(f"{inputs.size} sweep points, need the lowest and two around the 1 dB drop")
 
     gain = outputs - inputs
-    small_signal_gain = float(np.mean(gain[:small_signal_points]))
+    small_signal_gain = float(gain[0])
     drop = small_signal_gain - gain
 
     compressed = np.nonzero(drop[1:] >= 1.0)[0]
@@ -53,9 +54,13 @@ def output_p1db(input_dbm, output_dbm, small_signal_points: int = 3) -> Compress
         raise NoCompression(f"gain falls at most {drop.max():.2f} dB over the sweep, never 1 dB")
     index = int(compressed[0]) + 1
 
-    # interpolate in gain drop against input
-    fraction = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
-    input_point = inputs[index - 1] + fraction * (inputs[index] - inputs[index - 1])
+    # Between the two points the gain, as a ratio, is interpolated against input power: that
+    # is a straight line for third-order compression, so a coarse sweep still lands on the point
+    ratio = 10 ** (-drop / 20)
+    power = 10 ** (inputs / 10)
+    target = 10 ** (-1 / 20)
+    fraction = (ratio[index - 1] - target) / (ratio[index - 1] - ratio[index])
+    input_point = 10 * np.log10(power[index - 1] + fraction * (power[index] - power[index - 1]))
     return CompressionPoint(float(input_point), float(input_point + small_signal_gain - 1.0), small_signal_gain)
 
 
