@@ -47,5 +47,8 @@ xrgq_n vlo gq_n vss rppd w=0.5u l=5.6u
 xli vdd mix_p inductor l=2.5n
 xln vdd mix_n inductor l=2.5n
 xcm mix_p mix_n cap_cmim w=8.45u l=8.45u ; peak at 5.25 GHz with the extracted core, tt
-xrm mix_p mix_n vss rppd w=2u l=7.5u ; 25 % above the first cut, for P1dB margin at ss_cold
+* 2.5 times the first cut's length, so the tank sets more of the gain after the Gm stage: at
+* ss_hot (1.08 V, 85 C) the tails sit in triode and compress the stage, and the output P1dB there
+* only met -4 dBm once the stage's swing at that output had come down by 3 dB
+xrm mix_p mix_n vss rppd w=2u l=19u
 .ends iq_mixer
