@@ -375,3 +375,10 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
        (Design failures, "Steps rejected under gear and under XSPICE's trtol"); model_gain runs
        the model and the whole circuit at that step (0.34, 0.68 and 0.01 dB apart at tt, ss_cold
        and ff_hot in the clean-clone CI of commit 07e0e0b)
+   * - 34
+     - Codes held while the supply or temperature moves after calibration take the carrier off its
+       null.
+     - moderate
+     - Recalibrate with a reset pulse after either moves.
+     - not simulated; stated in the datasheet
+     - documented

@@ -149,7 +149,9 @@ The 25 MHz clock and the active-low reset go to the FSM (rtl/cal_fsm.sv), which 
 detector inputs. From reset release until cal_done the LO and the baseband source must be on, with
 the source at its normal common mode and DC offset but carrying no signal. The detector is not
 selective, and a rated baseband tone looks to it like about 126 LSB of leakage, beyond the range of
-both detector gains, so every trial would be undone and the codes would stay at 32.
+both detector gains, so every trial would be undone and the codes would stay at 32. The codes are
+not corrected after cal_done, and they hold the carrier down only near the supply and temperature
+at which they were found, so a reset pulse repeats the calibration once either has moved.
 
 ## Files
 

@@ -153,6 +153,10 @@ comparator's offset, a tie or a saturated pair of levels always undoes a trial. 
 becomes the held sample and sets the direction. A trial whose clamped code equals the present code
 is skipped. An undone trial takes 4 cycles and a kept one 6, and at most 40 trials and 4 track
 slots follow the start. The detector is then disabled, cal_done rises and the codes hold.
+The codes are found at the supply and temperature of the calibration and are not corrected
+afterwards. A later change of either moves the carrier off its null and can take the carrier
+suppression below 35 dBc, so the calibration is repeated (a reset pulse) after the supply or the
+temperature has moved.
 The model with the FSM in d_cosim ends 8.15, 8.23 and 8.07 us after reset release at tt, ss_cold
 and ff_hot, against the 10 us limit.
 
