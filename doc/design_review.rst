@@ -32,13 +32,13 @@ Status says what has been run on this design so far.
      - Folded Gm stage: PMOS triode-degenerated pair, PMOS tails, NMOS fold sinks, baseband common
        mode 0.20 V, LO at -3 dBm.
      - gain bench prints Vds - Vdsat of M1, M3 and the switches at the input that gives -4 dBm
-     - P1dB met: +1.85, -0.34 and +3.05 dBm at tt, ss_cold and ff_hot on the extracted core
-       (clean-clone CI of commit b6777b6), with the tails redrawn 528/0.5 um and the fold sinks
-       240/2 um. Headroom open: at the -4 dBm input the tails are 0.052 V short of saturation at
-       ss_cold and M1 0.034 V short at ff_hot, and at ss_hot the tails 0.120 V; three recorded
-       attempts and the headroom sum at 1.08 V leave the tails short at the low-supply corners
-       (Design failures, "Gm stage headroom, an attempt taken and withdrawn" and "Gm stage
-       headroom, a wider input pair"; signoff/pending)
+     - P1dB met: +2.54, +0.24 and +3.53 dBm at tt, ss_cold and ff_hot on the extracted core
+       (clean-clone CI of commit b8376e3), with the tails redrawn 528/0.5 um, the fold sinks 240/2 um
+       and the mixer load resistor 2/19 um. Headroom open: at the -4 dBm input the tails are
+       0.032 V short of saturation at ss_cold and M1 0.008 V short at ff_hot, and at ss_hot the
+       tails are short even at rest; six recorded attempts and the headroom sum at 1.08 V leave
+       the tails short at the low-supply corners (Design failures, "Gm stage headroom, a wider
+       input pair" and "Output P1dB at ss_hot under a linear reference"; signoff/pending)
    * - 3
      - A constant-gm bias gives stage 2 about 0.6 times its typical current at ss_cold, so P1dB
        falls below the limit.
@@ -48,7 +48,7 @@ Status says what has been run on this design so far.
      - gain bench prints the stage 2 current; op1db_dbm at ss_cold
      - met at ss_cold: stage 2's reference is half threshold-referenced and half from the
        constant-gm core (the crossings fix of row 25), and it runs 6.99, 5.47 and 9.43 mA a side
-       at tt, ss_cold and ff_hot (gain bench, clean-clone CI of commit b6777b6), -22 % and +35 %
+       at tt, ss_cold and ff_hot (gain bench, clean-clone CI of commit b8376e3), -22 % and +35 %
        from tt; the high side is beyond the plan's 25 % and costs current at ff_hot only
    * - 4
      - A DAC fed from the constant-gm core gives an equivalent LSB proportional to Vov1, so one LSB
@@ -58,9 +58,9 @@ Status says what has been run on this design so far.
      - cal bench prints the LSB on each axis at every corner; offset_after_mv at ff_hot
      - fixed: after the subtracting mirror and the replica were reworked (Design failures, "Trim
        LSB spreads with corner" and "Trim range short at the low-supply corners") the cal bench
-       prints 1.19 to 1.31 mV at ss_cold, 1.19 to 1.28 mV at tt and 1.38 to 1.49 mV at ff_hot,
-       and at least 44.6 dBc after trim at ff_hot (extracted core, clean-clone CI of commit
-       b6777b6)
+       prints 1.21 to 1.33 mV at ss_cold, 1.20 to 1.29 mV at tt and 1.38 to 1.49 mV at ff_hot,
+       and at least 45.1 dBc after trim at ff_hot (extracted core, clean-clone CI of commit
+       b8376e3)
    * - 5
      - With a 20 dB gain step and an uncancelled comparator offset the low-gain pass resolves too
        little and pass 2 starts where both levels saturate.
@@ -204,9 +204,10 @@ nodes saved and the leak deck swept over five Q codes. Its findings continue the
        the cal bench's samples give 8.74 to 9.83, 6.42 to 8.11 and 6.59 to 7.54 dB at tt,
        ss_cold and ff_hot (extracted core, clean-clone CI of commit 07e0e0b), all over 3 dB;
        the spread came from the bias block's small core and mirrors (Design failures, "Gain
-       spread under mismatch"); with the core at 4 um and its resistor at 4/40 um the cal bench's
-       samples give 9.06 to 9.72, 7.53 to 8.31 and 8.16 to 8.71 dB at tt, ss_cold and ff_hot
-       (plus or minus 0.33, 0.39 and 0.28 dB; clean-clone CI of commit b6777b6)
+       spread under mismatch"); with the core at 4 um and its resistor at 4/40 um, and the longer
+       mixer load resistor, the cal bench's samples give 12.53 to 13.20, 10.57 to 11.34 and 11.54
+       to 12.10 dB at tt, ss_cold and ff_hot (plus or minus 0.33, 0.39 and 0.28 dB; clean-clone
+       CI of commit b8376e3)
    * - 19
      - The detector follower's load is biased from the NMOS line, so at ss_cold it starves, the
        held sample is taken about 50 mV high and a trial 4 codes off is kept.
@@ -287,12 +288,12 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - `make crossings`, gain bench at the three corners
      - gain met: the causes separated (about 2 dB each from rppd wcs and cap_cmim wcs at ff, 1.32
        V, 85 C), the preamplifier's reference half from the constant-gm core and stage 1's tank
-       centred near 5.3 GHz; the fold sinks widened for the output P1dB at ss_hot. The gain is
-       5.60 to 11.96 dB and the output P1dB -3.97 to +1.44 dBm at the five crossings (the
-       signal-path benches of `make crossings` on the circuit of commit b6777b6, extracted core),
-       met at every one; at ss_hot only 0.03 dB above the row, short of the 1 dB aimed at (Design
-       failures, "Gain and P1dB at the crossings" and "Fold sinks out of saturation at ss_hot";
-       signoff/pending)
+       centred near 5.3 GHz; the fold sinks widened and the mixer load resistor lengthened for
+       the output P1dB at ss_hot. The gain is 8.25 to 15.73 dB and the output P1dB -3.25 to +3.39
+       dBm at the five crossings (the signal-path benches of `make crossings` on the circuit of
+       commit a026cd4, extracted core), met at every one; at ss_hot 0.75 dB above the row, short of
+       the 1 dB aimed at (Design failures, "Gain and P1dB at the crossings" and "Output P1dB at
+       ss_hot under a linear reference"; signoff/pending)
    * - 26
      - The detector's rows run at tt only, with the comparator's offset and level limit typed in.
      - serious
@@ -346,10 +347,10 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - The slip patches layout/mixer_core.py and spice/mixer_core.sp alike and its fault entry
        rebuilds the drawing.
      - the degeneration fault
-     - fixed: the slip reads 2.50, 0.54 and 2.46 dBm at tt, ss_cold and ff_hot against the +4 dBm
-       row (the fault's model runs in the clean-clone CI of commit 07e0e0b, extracted core;
-       Design failures, "Degeneration fault against a tanh model" and "Faulty Gm stage refused
-       at ss_cold")
+     - fixed: the slip, M2 drawn 2.5 um long, reads 3.57, 3.08 and 3.97 dBm at tt, ss_cold and
+       ff_hot against the +4 dBm row (the fault's model runs in the clean-clone CI of commit
+       b8376e3, extracted core; Design failures, "Degeneration fault against a tanh model" and
+       "Output P1dB at ss_hot under a linear reference")
    * - 32
      - The trim DAC's replica copies the Gm cell by hand and no row holds the trim range, which is
        26.2 mV at the lowest ss_cold sample against 28 mV.
@@ -357,8 +358,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - A short DAC-plus-Gm deck printing lsb_mv and range_mv with a row of the project's own.
      - that deck at three corners and five crossings
      - met: the trim_range bench and row (at least 28 mV, five samples at each CI corner), 35.31
-       mV lowest at the CI corners (clean-clone CI of commit b6777b6) and 28.52 mV lowest at the
-       crossings (ss_hot; `signoff sim crossings/upmix.toml trim_range` on the same code); the
+       mV lowest at the CI corners (clean-clone CI of commit b8376e3) and 28.52 mV lowest at the
+       crossings (ss_hot; `signoff sim crossings/upmix.toml trim_range` on the circuit of commit
+       a026cd4); the
        replica reworked to follow the main cell and 78 reference units (Design failures, "Trim
        range short at the low-supply corners" and "Fold sinks out of saturation at ss_hot");
        figures in the datasheet
@@ -382,3 +384,9 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - Recalibrate with a reset pulse after either moves.
      - not simulated; stated in the datasheet
      - documented
+   * - 35
+     - At ss_hot the P1dB reference took in compressed points: -5.22 dBm read -3.97 dBm.
+     - serious
+     - Reference at a quarter of rated drive; load resistor 2.5 times longer.
+     - gain bench; crossings row
+     - met: -3.25 dBm (crossings, extracted core)

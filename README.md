@@ -26,7 +26,7 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 ## Results
 
 Every locked row of the specification, with its value at each corner, its source and its run.
-Every figure was read from the run folders of the clean-clone CI of commit b6777b6 on 2026-12-25
+Every figure was read from the run folders of the clean-clone CI of commit b8376e3 on 2026-12-26
 (`bash .ci/run` with an empty HOME), in which both configurations ended SIGNOFF PASS, and the Run
 column gives the bench and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`,
 which makes the same run alone. The datasheet (doc/datasheet.md) gives the project's own rows
@@ -34,23 +34,23 @@ beside these, with their plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 35 dBc | 46.78 dBc | 39.45 dBc | 49.33 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
+| function_typ, function | at least 35 dBc | 46.81 dBc | 39.50 dBc | 49.30 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
 | final_code_error | at most 1 LSB | 0 | 1 | 0 | extracted core against the model | `function --corner CORNER` |
-| carrier_suppression, 5 samples | at least 35 dBc | 44.80 to 52.79 dBc | 39.43 to 54.46 dBc | 44.56 to 60.69 dBc | extracted core | `cal --corner CORNER` |
-| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 44.80 | unmet, lowest 39.43 | unmet, lowest 44.56 | extracted core | `cal --corner CORNER` |
-| carrier_suppression_before_trim, 5 samples | printed | 22.89 to 27.56 dBc | 22.96 to 30.14 dBc | 20.19 to 26.60 dBc | extracted core | `cal --corner CORNER` |
-| offset_before_trim, 5 samples | printed | 5.28 to 9.04 mV | 3.92 to 8.96 mV | 5.89 to 12.33 mV | extracted core | `cal --corner CORNER` |
-| offset_after_trim, 5 samples | printed | 0.29 to 0.72 mV | 0.24 to 1.34 mV | 0.12 to 0.74 mV | extracted core | `cal --corner CORNER` |
-| sideband_rejection, 5 samples | at least 28 dB | 49.97 to 74.34 dB | 48.54 to 62.80 dB | 50.31 to 60.70 dB | extracted core | `cal --corner CORNER` |
-| calibration_time | at most 10 us | 8.15 us | 8.23 us | 8.07 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
-| conversion_gain | at least 3 dB | 9.36 dB | 7.93 dB | 8.44 dB | extracted core | `gain --corner CORNER` |
-| output_p1db | at least -4 dBm | +1.85 dBm | -0.34 dBm | +3.05 dBm | extracted core | `gain --corner CORNER` |
-| supply_current | at most 26 mA | 23.85 mA | | | extracted core | `current --corner tt` |
-| output_return_loss | better than -10 dB, stretch | unmet, -7.61 dB | unmet, -5.88 dB | unmet, -8.99 dB | extracted core | `s22 --corner CORNER` |
-| oip3 | at least +4 dBm | 11.61 dBm | 9.18 dBm | 12.74 dBm | model | `model --corner CORNER` |
-| model_gain_agreement | at most 1 dB | 0.12 dB | 0.46 dB | 0.15 dB | model and extracted core | `model_gain --corner CORNER` |
+| carrier_suppression, 5 samples | at least 35 dBc | 44.71 to 52.60 dBc | 39.46 to 54.53 dBc | 45.12 to 59.76 dBc | extracted core | `cal --corner CORNER` |
+| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 44.71 | unmet, lowest 39.46 | met, lowest 45.12 | extracted core | `cal --corner CORNER` |
+| carrier_suppression_before_trim, 5 samples | printed | 22.82 to 27.49 dBc | 22.82 to 29.95 dBc | 20.17 to 26.47 dBc | extracted core | `cal --corner CORNER` |
+| offset_before_trim, 5 samples | printed | 5.32 to 9.10 mV | 4.01 to 9.10 mV | 5.98 to 12.36 mV | extracted core | `cal --corner CORNER` |
+| offset_after_trim, 5 samples | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | `cal --corner CORNER` |
+| sideband_rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | `cal --corner CORNER` |
+| calibration_time | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
+| conversion_gain | at least 3 dB | 12.84 dB | 10.98 dB | 11.83 dB | extracted core | `gain --corner CORNER` |
+| output_p1db | at least -4 dBm | +2.54 dBm | +0.24 dBm | +3.53 dBm | extracted core | `gain --corner CORNER` |
+| supply_current | at most 26 mA | 23.95 mA | | | extracted core | `current --corner tt` |
+| output_return_loss | better than -10 dB, stretch | unmet, -7.62 dB | unmet, -5.88 dB | unmet, -9.00 dB | extracted core | `s22 --corner CORNER` |
+| oip3 | at least +4 dBm | 12.67 dBm | 10.17 dBm | 13.52 dBm | model | `model --corner CORNER` |
+| model_gain_agreement | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | `model_gain --corner CORNER` |
 | bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | schematic | `startup --corner CORNER` |
-| stability | at most 1 mV | 17.6 uV | 15.0 uV | 14.8 uV | extracted core | `stability --corner CORNER` |
+| stability | at most 1 mV | 36.8 uV | 35.8 uV | 20.5 uV | extracted core | `stability --corner CORNER` |
 | fsm_bench | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | `fsm` |
 | fsm_reset | 0 failures | 0 | | | logic, Icarus | `fsm` |
 | fsm_setup_slack | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM | `flow` |
@@ -98,40 +98,39 @@ outside CI; its figures are in the datasheet's crossings section. The Gm stage's
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of commit b6777b6 on 2026-12-25 (`bash .ci/run` with
+Wall time of each run in the clean-clone CI of commit b8376e3 on 2026-12-26 (`bash .ci/run` with
 an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run, the flow on one core), so
 each is also the run's CPU minutes under the load of that run, read from the run folders' file
 times. Extracted core wherever a bench holds the mixer core.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 7.7 to 9.0 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 124.7 |
-| function | tt, ss_cold, ff_hot | 22.4, 21.9, 22.5 (leak decks, comparator-path deck, 1.315 us of the whole circuit): 66.9 |
-| twotone | tt, ss_cold, ff_hot | 7.3, 7.4, 7.2 (whole circuit at 2.5 ps, and the model): 21.9 |
-| model_cal | tt, ss_cold, ff_hot | 6.0, 6.1, 5.9 (leak decks, comparator-path deck, FSM around the model): 18.0 |
-| gain | tt, ss_cold, ff_hot | 5.5, 5.8, 5.5: 16.8 |
-| stability | tt, ss_cold, ff_hot | 4.2, 4.3, 4.3: 12.8 |
-| model_gain | tt, ss_cold, ff_hot | 4.0, 4.2, 4.2 (path deck, whole-circuit gain deck, model): 12.4 |
-| detector | tt | 7.7 |
-| model | tt, ss_cold, ff_hot | 2.4, 2.3, 2.1 (path deck, model two-tone): 6.8 |
-| flow | one run, no corners | 5.1 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
-| current, fsm, s22, startup | | 0.9, 1.0, 0.3 and 0.1: 2.3 |
-| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | under 0.1 a run (operating points of the I cell with its DAC): 1.1 |
-| planted faults (startup, degeneration, FSM) | | 238 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 7.2 to 7.6 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 111.1 |
+| function | tt, ss_cold, ff_hot | 19.8, 20.1, 20.1 (leak decks, comparator-path deck, 1.315 us of the whole circuit): 60.0 |
+| twotone | tt, ss_cold, ff_hot | 6.9, 6.8, 6.8 (whole circuit at 2.5 ps, and the model): 20.5 |
+| model_cal | tt, ss_cold, ff_hot | 5.3, 5.3, 5.3 (leak decks, comparator-path deck, FSM around the model): 15.9 |
+| gain | tt, ss_cold, ff_hot | 5.1, 5.1, 5.2: 15.4 |
+| stability | tt, ss_cold, ff_hot | 3.6, 3.7, 3.8: 11.1 |
+| model_gain | tt, ss_cold, ff_hot | 3.7, 3.6, 3.6 (path deck, whole-circuit gain deck, model): 10.9 |
+| detector | tt | 7.3 |
+| model | tt, ss_cold, ff_hot | 2.1, 2.0, 2.0 (path deck, model two-tone): 6.1 |
+| flow | one run, no corners | 4.4 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
+| current, fsm, s22, startup | | 0.8, 0.7, 0.2 and 0.1: 1.8 |
+| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | under 0.1 a run (operating points of the I cell with its DAC): 0.8 |
+| planted faults (startup, degeneration, FSM) | | 247 s of wall time in all |
 
-The sign-off runs add up to 297 CPU minutes against the plan's 360, and `bash .ci/run` took
-44 min 42 s of wall time (304 CPU minutes of user and system time, `/usr/bin/time -v`) against the
+The sign-off runs add up to 265 CPU minutes against the plan's 360, and `bash .ci/run` took
+40 min 45 s of wall time (272 CPU minutes of user and system time, `/usr/bin/time -v`) against the
 plan's 60 minutes and the specification's aim of 30, which stays open in signoff/pending
-(ci_time); the spec check took 40 min 22 s. On a machine of 2 cores, whose 120 minutes hold about
-220 CPU minutes of sign-off runs, these 297 would not fit. The same benches took 234 CPU minutes
-in the clean-clone CI of commit 454c815 (35 min 9 s): each run takes 5 to 40 % longer here,
-the cal samples and function runs the most, on a circuit whose decks differ from that commit's
-by the preamplifier's reference, the bias block's areas, the fold sinks and the trim DAC's
-replica; the cause was not traced. An earlier clean-clone CI, with the whole-circuit decks under
-gear at reltol 1e-4 and XSPICE's trtol of 1, took 630 CPU minutes and 97 minutes of wall time;
-Design failures, "CI over its time" and "Steps rejected under gear and under XSPICE's trtol",
-give the causes and the cuts. `signoff sim signoff/upmix.toml BENCH --corner CORNER` runs one of
-these by itself.
+(ci_time); the spec check took 36 min 18 s. On a machine of 2 cores, whose 120 minutes hold about
+220 CPU minutes of sign-off runs, these 265 would not fit. The same benches took 234 CPU minutes
+in the clean-clone CI of commit 454c815 (35 min 9 s), on a circuit whose decks differ from this
+one's by the preamplifier's reference, the bias block's areas, the fold sinks, the trim DAC's
+replica and the mixer load resistor; the cause of the 13 % was not traced. An earlier clean-clone
+CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's trtol of 1, took 630 CPU
+minutes and 97 minutes of wall time; Design failures, "CI over its time" and "Steps rejected under
+gear and under XSPICE's trtol", give the causes and the cuts. `signoff sim signoff/upmix.toml
+BENCH --corner CORNER` runs one of these by itself.
 
 ## Ports of tx_top
 

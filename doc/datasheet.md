@@ -7,16 +7,17 @@ baseband DC offset of each Gilbert cell with a 6-bit DAC until an on-chip detect
 carrier, then disables the detector and holds the codes. The Gm stages are linearised by
 triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
-At the typical corner it gives 9.4 dB of conversion gain, +1.8 dBm output P1dB and 45 to 53 dBc of
-carrier suppression after calibration under mismatch, from 23.8 mA at 1.2 V with the detector off.
-The calibration ends 8.2 us after reset release.
+At the typical corner it gives 12.8 dB of conversion gain, +2.5 dBm output P1dB and 45 to 53 dBc
+of carrier suppression after calibration under mismatch, from 24.0 mA at 1.2 V with the detector
+off.
+The calibration ends 8.0 us after reset release.
 
 Every figure here names its run and its source. "Extracted core" is the whole circuit with the
 mixer core's C extraction and every other block's schematic (transistors with the kit's junction
 areas, and estimated wire loads on the top-level nets). "Schematic" is a block without the mixer
 core. "Model" is the Verilog-A model (model/upmix_tx.va), whose parameters each model bench fits
 from short block decks on the extracted core at its own corner. Unless a figure says otherwise it
-comes from the clean-clone CI of commit b6777b6 on 2026-12-25 (`bash .ci/run` with an empty
+comes from the clean-clone CI of commit b8376e3 on 2026-12-26 (`bash .ci/run` with an empty
 HOME), and `signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
 
 ## Block diagram
@@ -92,40 +93,42 @@ Five crossings of the ranges run outside CI (below).
 
 Conversion gain is the upper sideband power in 50 ohm over the available power of one baseband
 channel; the figure over both channels is 3 dB lower. Carrier suppression and sideband rejection
-are read from one spectrum at the rated input. The equivalent offset is the differential
-baseband DC voltage that gives the measured carrier. A figure "printed" has no limit.
+are read from one spectrum at the rated input. The output P1dB is the output at which the gain of
+a 50 MHz tone has fallen 1 dB below its gain at a quarter of the rated input. The equivalent
+offset is the differential baseband DC voltage that gives the measured carrier. A figure
+"printed" has no limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 9.36 dB | 7.93 dB | 8.44 dB | extracted core | gain |
-| Conversion gain, each of 5 mismatch samples | at least 3 dB | 9.06 to 9.72 dB | 7.53 to 8.31 dB | 8.16 to 8.71 dB | extracted core | cal |
-| Output P1dB | at least -4 dBm | +1.85 dBm | -0.34 dBm | +3.05 dBm | extracted core | gain |
-| Upper sideband over image, no mismatch | printed | 65.1 dB | 62.0 dB | 66.9 dB | extracted core | gain |
-| Sideband rejection, 5 samples | at least 28 dB | 49.97 to 74.34 dB | 48.54 to 62.80 dB | 50.31 to 60.70 dB | extracted core | cal |
-| Carrier suppression after calibration, 5 samples | at least 35 dBc | 44.80 to 52.79 dBc | 39.43 to 54.46 dBc | 44.56 to 60.69 dBc | extracted core | cal |
-| Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 44.80 dBc | unmet, lowest 39.43 dBc | unmet, lowest 44.56 dBc | extracted core | cal |
-| Carrier suppression before trim (codes 32, 32) | printed | 22.89 to 27.56 dBc | 22.96 to 30.14 dBc | 20.19 to 26.60 dBc | extracted core | cal |
-| Equivalent offset before trim | printed | 5.28 to 9.04 mV | 3.92 to 8.96 mV | 5.89 to 12.33 mV | extracted core | cal |
-| Equivalent offset after trim | printed | 0.29 to 0.72 mV | 0.24 to 1.34 mV | 0.12 to 0.74 mV | extracted core | cal |
-| Trim LSB, I and Q | printed | 1.19 to 1.28 mV | 1.19 to 1.31 mV | 1.38 to 1.49 mV | extracted core | cal |
+| Conversion gain | at least 3 dB | 12.84 dB | 10.98 dB | 11.83 dB | extracted core | gain |
+| Conversion gain, each of 5 mismatch samples | at least 3 dB | 12.53 to 13.20 dB | 10.57 to 11.34 dB | 11.54 to 12.10 dB | extracted core | cal |
+| Output P1dB | at least -4 dBm | +2.54 dBm | +0.24 dBm | +3.53 dBm | extracted core | gain |
+| Upper sideband over image, no mismatch | printed | 64.6 dB | 63.4 dB | 66.4 dB | extracted core | gain |
+| Sideband rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | cal |
+| Carrier suppression after calibration, 5 samples | at least 35 dBc | 44.71 to 52.60 dBc | 39.46 to 54.53 dBc | 45.12 to 59.76 dBc | extracted core | cal |
+| Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 44.71 dBc | unmet, lowest 39.46 dBc | met, lowest 45.12 dBc | extracted core | cal |
+| Carrier suppression before trim (codes 32, 32) | printed | 22.82 to 27.49 dBc | 22.82 to 29.95 dBc | 20.17 to 26.47 dBc | extracted core | cal |
+| Equivalent offset before trim | printed | 5.32 to 9.10 mV | 4.01 to 9.10 mV | 5.98 to 12.36 mV | extracted core | cal |
+| Equivalent offset after trim | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | cal |
+| Trim LSB, I and Q | printed | 1.20 to 1.29 mV | 1.21 to 1.33 mV | 1.38 to 1.49 mV | extracted core | cal |
 | Trim range of the I DAC, 5 samples | at least 28 mV | 37.26 to 38.16 mV | 35.31 to 36.06 mV | 44.31 to 45.65 mV | extracted core | trim_range |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 46.78 dBc | 39.45 dBc | 49.33 dBc | extracted core | function |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 46.81 dBc | 39.50 dBc | 49.30 dBc | extracted core | function |
 | Final code against the model's code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | extracted core and model | function |
-| Calibration time from reset release at 25 MHz | at most 10 us | 8.15 us | 8.23 us | 8.07 us | model with the FSM | model_cal |
-| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 11.61 dBm | 9.18 dBm | 12.74 dBm | model | model |
-| Model gain against the transistors' | at most 1 dB | 0.12 dB | 0.46 dB | 0.15 dB | model and extracted core | model_gain |
-| Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.69 dB | 0.88 dB | 0.58 dB | model and extracted core | twotone |
-| Transistors' OIP3 near 60 and 70 MHz | printed | 10.86 dBm | 9.97 dBm | 12.12 dBm | extracted core | twotone |
-| Supply current, detector disabled | at most 26 mA | 23.85 mA | | | extracted core | current |
-| Output return loss at 5.25 GHz, stretch | better than -10 dB | unmet, -7.61 dB | unmet, -5.88 dB | unmet, -8.99 dB | extracted core | s22 |
+| Calibration time from reset release at 25 MHz | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM | model_cal |
+| Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 12.67 dBm | 10.17 dBm | 13.52 dBm | model | model |
+| Model gain against the transistors' | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | model_gain |
+| Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.16 dB | 0.10 dB | 0.19 dB | model and extracted core | twotone |
+| Transistors' OIP3 near 60 and 70 MHz | printed | 12.40 dBm | 10.11 dBm | 13.63 dBm | extracted core | twotone |
+| Supply current, detector disabled | at most 26 mA | 23.95 mA | | | extracted core | current |
+| Output return loss at 5.25 GHz, stretch | better than -10 dB | unmet, -7.62 dB | unmet, -5.88 dB | unmet, -9.00 dB | extracted core | s22 |
 | Bias start-up after a 100 us ramp, over forced start, -20 and 85 C | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic | startup |
-| Stability, largest tone after a kick | at most 1 mV | 17.6 uV | 15.0 uV | 14.8 uV | extracted core | stability |
+| Stability, largest tone after a kick | at most 1 mV | 36.8 uV | 35.8 uV | 20.5 uV | extracted core | stability |
 | Detector gain step | 12 to 16 dB | 14.63 dB | | | schematic | detector |
 | Detector dead zone, 1 LSB = 1 mV peak at the tap | at most 1 LSB squared | 0.60 | | | schematic | detector |
 | Detector saturation, high and low gain | at least 10 and 50 LSB | 10.63 and 54.26 LSB | | | schematic | detector |
 | Detector load on each stage 2 drain, enabled and disabled | at most 15 fF | 12.42 and 12.28 fF | | | schematic | detector |
-| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 3.65 and 18.62 | 4.29 and 20.05 | 3.82 and 19.10 | detector and leak decks, extracted core | model_cal |
-| Mixer core Gm cell transconductance | 0.47 to 0.6 mS | 0.532 mS | 0.482 mS | 0.588 mS | extracted | gm (signoff/mixer_core.toml) |
+| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 2.42 and 12.37 | 2.97 and 13.90 | 2.58 and 12.90 | detector and leak decks, extracted core | model_cal |
+| Mixer core Gm cell transconductance | 0.47 to 0.6 mS | 0.537 mS | 0.486 mS | 0.595 mS | extracted | gm (signoff/mixer_core.toml) |
 | Mixer core DRC, LVS and extraction | clean and matched | passed, 1419 um2 | | | extracted | signoff run signoff/mixer_core.toml |
 | FSM self-checking bench around the model | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | fsm |
 | FSM reset test in Icarus | 0 failures | 0 | | | logic | fsm |
@@ -157,7 +160,7 @@ The codes are found at the supply and temperature of the calibration and are not
 afterwards. A later change of either moves the carrier off its null and can take the carrier
 suppression below 35 dBc, so the calibration is repeated (a reset pulse) after the supply or the
 temperature has moved.
-The model with the FSM in d_cosim ends 8.15, 8.23 and 8.07 us after reset release at tt, ss_cold
+The model with the FSM in d_cosim ends 7.83, 7.83 and 7.99 us after reset release at tt, ss_cold
 and ff_hot, against the 10 us limit.
 
 Each trim DAC steers 63 binary units between the two fold nodes of its cell, plus one fixed unit
@@ -185,7 +188,7 @@ The cal bench measures each mismatch sample's leakage on the transistors, runs t
 the model that carries it, and then transmits at the codes found. The spectrum below is the sample
 with the least carrier suppression at tt.
 
-![Output spectrum after calibration at tt, lowest of five mismatch samples: 44.8 dBc of carrier and 74.3 dBc of image](spectrum.png)
+![Output spectrum after calibration at tt, lowest of five mismatch samples: 44.7 dBc of carrier and 74.2 dBc of image](spectrum.png)
 
 ## Signal path
 
@@ -197,8 +200,10 @@ from vdd, and NMOS sinks of 0.85 mA (240/2 um) at the fold nodes leave 0.32 mA a
 switching quad. The Q cell's quad is crossed onto the shared LC load, so that with LO_I = cos, LO_Q = sin,
 I = cos and Q = sin the output is the upper sideband.
 
-The mixer load (2.5 nH, Q = 10, tuned by cap_cmim and loaded by rppd) feeds two cascoded class A
-common-source stages, each with a tuned inductor load. Both stages mirror a reference of their own
+The mixer load (2.5 nH, Q = 10, tuned by cap_cmim and loaded by a 2/19 um rppd) feeds two cascoded
+class A common-source stages, each with a tuned inductor load. The load resistor is long so that
+the tank carries more of the gain after the Gm stage, which then needs less swing for a given
+output. Both stages mirror a reference of their own
 length that the bias block takes half from a threshold-referenced loop and half from its constant-gm
 core, so stage 2 runs 6.99, 5.47 and 9.43 mA a side at tt, ss_cold and ff_hot. The cascodes keep the
 two tuned stages stable. A lumped lattice balun (3.03 nH, 0.30 pF) turns the 200 ohm differential
@@ -207,10 +212,10 @@ drain load into 50 ohm.
 ![Output power and conversion gain against input at the three corners, 50 MHz tone](compression.png)
 
 At the input that gives -4 dBm out the gain bench prints Vds - Vdsat of M1, a tail, a switch and a
-fold sink: +0.109, +0.009, +0.540 and +0.184 V at tt, +0.237, -0.052, +0.556 and +0.113 V at
-ss_cold, and -0.034, +0.030, +0.512 and +0.214 V at ff_hot. The P1dB row is met at every corner. The
+fold sink: +0.140, +0.033, +0.545 and +0.191 V at tt, +0.270, -0.032, +0.561 and +0.123 V at
+ss_cold, and -0.008, +0.055, +0.517 and +0.220 V at ff_hot. The P1dB row is met at every corner. The
 negative margins are open (gm_headroom). Over the compression sweep, up to five times the rated
-input, the inductor loads swing the stage 2 drains up to 1.767, 1.508 and 1.915 V peak at tt,
+input, the inductor loads swing the stage 2 drains up to 1.927, 1.598 and 2.120 V peak at tt,
 ss_cold and ff_hot (gain bench, drain_peak_v). The kit's voltage rating has not been read against
 these figures.
 
@@ -266,7 +271,7 @@ The stability bench kicks every tuned stage of the whole circuit with 300 uA for
 at the last 45 ns of a 60 ns run for tones at the preamplifier's and the detector's stage 2 drains,
 common mode and differential, with the LO on and off and the detector enabled and disabled. It
 integrates with trap, because gear damps a marginal oscillation (Design failures, "Gear damping
-hides a marginal oscillation"). The largest tone is 17.6 uV at tt, 15.0 uV at ss_cold and 14.8 uV
+hides a marginal oscillation"). The largest tone is 36.8 uV at tt, 35.8 uV at ss_cold and 20.5 uV
 at ff_hot, each with the LO on and the detector enabled (extracted core). On the detector before
 its fix the same bench read 1381 mV, a 6.04 GHz common-mode tone at the detector's stage 2 drains.
 
@@ -290,33 +295,36 @@ the mixer load's capacitor is sized for the extracted core.
 outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.08 V, 85 C),
 ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V, -20 C, res
 and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are judged as at
-the three corners. The table below is from its signal-path benches on the circuit of commit
-b6777b6, `signoff sim crossings/upmix.toml gain current startup stability --corner ...` and the
-same for trim_range (five mismatch samples a crossing), eight runs at a time; the detector bench,
-which `make crossings` also runs, was not run in it.
+the three corners, and the configuration adds a row of its own, the output P1dB at ss_hot, where
+the Gm stage has least headroom. The table below is from its signal-path benches on the circuit
+of commit a026cd4, `signoff sim crossings/upmix.toml gain current startup
+stability trim_range --corner ...` (five mismatch samples a crossing for trim_range), five runs at
+a time; the detector bench, which `make crossings` also runs, was not run in it.
 
 | Figure (limit) | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
-| Gain (at least 3 dB) | 7.21 | 11.96 | 8.56 | 10.63 | 5.60 |
-| Output P1dB (at least -4 dBm) | -3.97 | +1.44 | +0.26 | +0.67 | -2.45 |
+| Gain (at least 3 dB) | 10.33 | 15.73 | 11.63 | 14.48 | 8.25 |
+| Output P1dB (at least -4 dBm) | -3.25 | +3.39 | +0.90 | +1.32 | -0.90 |
 | Stage 2 current, mA a side | 6.68 | 6.75 | 7.14 | 6.81 | 7.14 |
-| Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.218, -0.120, -0.016 | -0.023, +0.228, +0.366 | +0.072, -0.085, +0.074 | +0.326, -0.059, +0.061 | -0.127, +0.059, +0.279 |
-| Supply current (at most 26 mA) | 22.92 | 22.78 | 25.03 | 22.74 | 24.90 |
+| Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.263, -0.106, -0.004 | -0.003, +0.247, +0.371 | +0.101, -0.071, +0.084 | +0.356, -0.045, +0.072 | -0.099, +0.094, +0.286 |
+| Supply current (at most 26 mA) | 22.92 | 23.02 | 25.09 | 22.75 | 24.94 |
 | Bias start-up ratio (0.9 to 1.1), -20 and 85 C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| Stability (at most 1 mV), uV | 3.7 | 30.0 | 7.1 | 13.8 | 9.7 |
+| Stability (at most 1 mV), uV | 5.4 | 38.3 | 10.2 | 26.2 | 13.0 |
 | Trim range, five samples (at least 28 mV) | 28.52 to 29.17 | 38.53 to 39.67 | 35.21 to 35.81 | 35.63 to 37.19 | 45.25 to 46.13 |
 | Trim LSB, five samples, mV | 0.92 to 0.94 | 1.25 to 1.28 | 1.14 to 1.16 | 1.15 to 1.20 | 1.46 to 1.49 |
 
-Every row is met at every crossing. The output P1dB at ss_hot meets its row by 0.03 dB, short of
-the design aim of 1 dB above it: the fold sinks, widened for it, are now 0.016 V short there and
-the tails still 0.120 V, and by the headroom sum the tails cannot reach saturation at 1.08 V with
-the input common mode of the ports table (Design failures, "Fold sinks out of saturation at
-ss_hot" and the two on the Gm stage's headroom). Before the preamplifier's rework the same gain
-bench gave 2.88 dB and -4.78 dBm at ff_passive_wcs and 5.72 dB and -5.02 dBm at ss_hot. The trim
-range holds at every crossing with 78 reference units, 0.52 mV above its row at ss_hot, where the
-main cell's gm is highest (Design failures, "Trim range short at the low-supply corners"). The
-earlier run of the detector bench at the crossings, under gear at reltol 1e-4 and with its tt
-level limit, gave no figure at ss_hot and ff_low and missed its saturation rows at ff_cold,
+Every row is met at every crossing. The output P1dB at ss_hot is 0.75 dB above its row, short of
+the design aim of 1 dB. There the tails are out of saturation even with no signal, because M1
+needs 0.78 V of Vsg at 85 C on slow transistors, and in triode they add to the cell's gm (0.95 mS
+at ss_hot in the mixer core's gm deck run there on the schematic core, against 0.482 to 0.588 mS
+at the three corners on the extracted core). That extra gm fades as the swing brings a tail back to saturation, so the stage
+compresses early, and the P1dB there rests on the mixer load keeping the stage's swing small
+(Design failures, "Output P1dB at ss_hot under a linear reference"). By the headroom sum the tails
+cannot reach saturation at 1.08 V with the input common mode of the ports table. The trim range
+holds at every crossing with 78 reference units, 0.52 mV above its row at ss_hot, where the main
+cell's gm is highest (Design failures, "Trim range short at the low-supply corners"). The earlier
+run of the detector bench at the crossings, under gear at reltol 1e-4 and with its tt level
+limit, gave no figure at ss_hot and ff_low and missed its saturation rows at ff_cold,
 ss_passive_bcs and ff_passive_wcs; it was not repeated here, and its rework in trim codes is open
 (Design failures, "Gain and P1dB at the crossings"; signoff/pending).
 
@@ -342,10 +350,11 @@ printed no figure and exited 1. The unit tests remove each report the script rea
 ## Open items
 
 The open items and their reasons are in signoff/pending, which CI prints. In short: the carrier
-suppression and output return loss stretch rows are unmet at every corner; the detector's window
-is 3.7 to 4.3 codes in high gain and 18.6 to 20.1 codes in low gain against the plan's 10 and 50,
-its comparator's offset and level limit are typed from tt runs, and its square law adds both
-sides; the Gm stage's tails and M1 lack headroom at the -4 dBm input at some corners and
-crossings, so the output P1dB at ss_hot meets its row by only 0.03 dB; stage 2's current spreads
-+35 % from tt at ff_hot against the plan's 25 %; and CI takes longer than the specification's aim
-of 30 minutes.
+suppression stretch row is unmet at tt and ss_cold and the output return loss stretch at every
+corner; the detector's window is 2.4 to 3.0 codes in high gain and 12.4 to 13.9 codes in low gain
+against the plan's 10 and 50, its comparator's offset and level limit are typed from tt runs, and
+its square law adds both sides; the Gm stage's tails are out of saturation at ss_hot even with no
+signal, and the tails or M1 lack headroom at the -4 dBm input at some corners and crossings, so
+the output P1dB at ss_hot is 0.75 dB above its row against the 1 dB aimed at; stage 2's current
+spreads +35 % from tt at ff_hot against the plan's 25 %; CI takes longer than the specification's
+aim of 30 minutes; and the 2.4 GHz path is not built.
