@@ -316,9 +316,10 @@ a time; the detector bench, which `make crossings` also runs, was not run in it.
 Every row is met at every crossing. The output P1dB at ss_hot is 0.75 dB above its row, short of
 the design aim of 1 dB. There the tails are out of saturation even with no signal, because M1
 needs 0.78 V of Vsg at 85 C on slow transistors, and in triode they add to the cell's gm (0.95 mS
-at ss_hot in the mixer core's gm deck run there on the schematic core, against 0.482 to 0.588 mS
-at the three corners on the extracted core). That extra gm fades as the swing brings a tail back to saturation, so the stage
-compresses early, and the P1dB there rests on the mixer load keeping the stage's swing small
+at ss_hot in the mixer core's gm deck run there on the schematic core, against 0.486 to 0.595 mS
+at the three corners on the extracted core). That extra gm fades as the swing brings a tail back
+to saturation, so the stage compresses early, and the P1dB there rests on the mixer load keeping
+the stage's swing small
 (Design failures, "Output P1dB at ss_hot under a linear reference"). By the headroom sum the tails
 cannot reach saturation at 1.08 V with the input common mode of the ports table. The trim range
 holds at every crossing with 78 reference units, 0.52 mV above its row at ss_hot, where the main
