@@ -8,6 +8,8 @@ from benches.gain_post import SWEEP_SCALES as SCALES
 from upmix.linearity import margins_at_output
 from upmix.waveform import MeasurementError
 
+FLAT = {"m3": [0.0] * len(SCALES)}
+
 
 def linear_sweep(gain_offset_dbm=-10.0):
     # -10 dBm at the rated input and 1 dB out per dB in, so -4 dBm falls at 10^(6/20) = 1.995
@@ -33,19 +35,20 @@ def test_margin_sign_and_level_follow_the_gain():
 
 def test_sweep_that_never_reaches_the_level_fails():
     with pytest.raises(MeasurementError, match="never reaches"):
-        margins_at_output(SCALES, linear_sweep(-30.0), {"m3": [0.0] * 6}, -4.0)
+        margins_at_output(SCALES, linear_sweep(-30.0), FLAT, -4.0)
 
 
 def test_sweep_already_above_the_level_fails():
     with pytest.raises(MeasurementError, match="smallest input"):
         # the smallest drive already gives -3 dBm
-        margins_at_output(SCALES, linear_sweep(-3.0 - 20 * math.log10(float(SCALES[0]))), {"m3": [0.0] * 6}, -4.0)
+        lowest_db = 20 * math.log10(float(SCALES[0]))
+        margins_at_output(SCALES, linear_sweep(-3.0 - lowest_db), FLAT, -4.0)
 
 
 def test_garbled_sweep_fails():
     outputs = linear_sweep()
     outputs[2] = float("nan")
     with pytest.raises(MeasurementError):
-        margins_at_output(SCALES, outputs, {"m3": [0.0] * 6}, -4.0)
+        margins_at_output(SCALES, outputs, FLAT, -4.0)
     with pytest.raises(MeasurementError, match="length"):
-        margins_at_output(SCALES, linear_sweep(), {"m3": [0.0] * 5}, -4.0)
+        margins_at_output(SCALES, linear_sweep(), {"m3": [0.0] * (len(SCALES) - 1)}, -4.0)
