@@ -7,7 +7,8 @@ Verilog-A model carrying both gives the reference codes (benches/fsm/model_searc
 transistor run then
 starts the FSM from those codes with Q moved 2 LSB away, through the bench-only wrapper
 benches/fsm/cal_resume.sv: a track slot, steps 2 and 1 in both directions, cal_done. The baseband
-tone starts once the search has ended, and carrier suppression is read from the last 100 ns.
+tone starts once the search has ended, at the level that gives the rated -12 dBm output at the gain
+of a leak run with more DC on I, and carrier suppression is read from the last 100 ns.
 """
 
 import subprocess
@@ -18,7 +19,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.cal import LEAKAGE_CODES, bench_parameters, leakage_parameters, measure_leakage  # noqa: E402
+from benches.cal import (  # noqa: E402
+    LEAKAGE_CODES,
+    bench_parameters,
+    check_output,
+    leakage_parameters,
+    measure_leakage,
+    rated_drive,
+)
 from benches.comparator_path import sample_detector  # noqa: E402
 from benches.fsm.model_search import find_codes  # noqa: E402
 from benches.txrun import ROOT, Corner, RunError, run_deck, transmitter  # noqa: E402
@@ -120,7 +128,11 @@ def print_strobes(wave, vdd):
 def main():
     corner = Corner.from_environment()
     parameters = bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q)
-    phasors, _, dac_i, dac_q = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak")
+    # the leak runs integrate as the whole-circuit run does: at 5 ps the gain read 0.52 dB above
+    # its value at 10 ps (ss_cold), and the tone landed 0.67 dB under the rated output
+    phasors, _, dac_i, dac_q, gain = measure_leakage(corner, transmitter(parameters), LEAKAGE_CODES, "leak",
+                                                     probe_from=OFFSET_I, step=COSIM_STEP, options=COSIM_OPTIONS)
+    abb = rated_drive(gain)
     leakage = leakage_parameters(phasors, dac_i, dac_q)
     model_i, model_q, _ = find_codes({**leakage, **sample_detector(corner, leakage)}, corner.folder / "search")
     start_q = model_q + 2 if model_q + 2 <= 63 else model_q - 2
@@ -136,7 +148,7 @@ def main():
     if build.returncode != 0 or not image.is_file():
         raise RunError(f"iverilog failed: {build.stdout}{build.stderr}")
 
-    body = transmitter(dict(parameters, abb=0.063, tbb=TONE_START), dut_codes=False) + COSIM
+    body = transmitter(dict(parameters, abb=f"{abb:.6g}", tbb=TONE_START), dut_codes=False) + COSIM
     saved = " ".join(f"v({node})" for node in CODE_NODES + ["cal_done", "cmp_lower", "det_track", "det_swap", "cmp_clk"]
                      + DETECTOR_NODES)
     run_deck(corner, "function", body, f"""
@@ -164,6 +176,7 @@ wrdata function_wave v(rf_out) {saved}
     print(f"final_code_q = {final_q}")
     print(f"cal_done_us = {done_at[0] * 1e6:.3f}")
     print(f"code_error_lsb = {max(abs(final_i - model_i), abs(final_q - model_q))}")
+    check_output(spectrum)
     print(f"cs_dbc = {spectrum.carrier_suppression_dbc:.3f}")
     print(f"sbr_db = {spectrum.sideband_rejection_db:.3f}")
 

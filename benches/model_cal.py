@@ -22,7 +22,7 @@ from benches.txrun import Corner, transmitter  # noqa: E402
 def main():
     corner = Corner.from_environment()
     netlist = transmitter(bench_parameters(off_i=OFFSET_I, off_q=OFFSET_Q))
-    phasors, _, dac_i, dac_q = measure_leakage(corner, netlist, LEAKAGE_CODES, "leak")
+    phasors, _, dac_i, dac_q, _ = measure_leakage(corner, netlist, LEAKAGE_CODES, "leak")
     leakage = leakage_parameters(phasors, dac_i, dac_q)
     per_code = carrier_per_code(leakage)
     narrow = min(per_code.values())

@@ -1,19 +1,23 @@
 * 6-bit current-steering trim DAC, offset binary, full scale from a replica Gm cell
 .subckt trim_dac fold_p fold_n cn0 cn1 cn2 cn3 cn4 cn5 ibp vdd vss
 
-* replica input, 256 mV apart at 1.2 V from a divider of vdd (0.292 and 0.079 of vdd). The pair is
-* centred on 0.2 V at 1.08 V, the main cell's input common mode, where its tails come nearest to
-* triode; a centre at 0.2 V at 1.2 V left the replica's tails 20 mV roomier than the main ones at
-* 1.08 V
-xrd1 vdd rep_h vss rppd w=0.5u l=131.3u
-xrd2 rep_h rep_l vss rppd w=0.5u l=39.55u
-xrd3 rep_l vss vss rppd w=0.5u l=14.56u
+* replica drive
+* The drive is a fraction of an NMOS Vgs plus the bias current over a resistor, not of vdd. A
+* divider of vdd put 10 % more LSB on the 1.32 V corners, where the gain is highest; the Vgs falls
+* and the current term rises with temperature and fast process, so the two roughly cancel
+xpn vg ibp vdd vdd sg13_lv_pmos w=100u l=2u ng=20 ; half the 50 uA reference
+xng vg vg vs vss sg13_lv_nmos w=4u l=1u ng=1 ; moderate inversion, vg 0.43 V at tt
+xrs vs vss vss rppd w=1u l=8u ; 2 kohm, the current term, about 35 mV at tt
+* 0.67 and 0.18 of vg, 213 mV apart and centred on 0.18 V at tt; the string takes about 8 uA
+xrd1 vg rep_h vss rppd w=0.5u l=33u
+xrd2 rep_h rep_l vss rppd w=0.5u l=49u
+xrd3 rep_l vss vss rppd w=0.5u l=18u
 
 * replica Gm cell at a fifth of the main one: M1 two 2.5 um fingers of the main ten, tails 2.1x
 * the 50 uA reference. The tails are 2 um long against the main 0.5 um (same W/L): at this drive
 * one replica tail runs in triode and the other saturated, and the longer device weighs the two
 * so that the LSB follows the main cell best over the corners and crossings (0.5, 1, 1.5, 2 and
-* 3 um tried on the trim_range bench)
+* 3 um tried on the trim_range bench with the divider drive)
 xdp ibp ibp vdd vdd sg13_lv_pmos w=200u l=2u ng=40
 xt_h s_h ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
 xt_l s_l ibp vdd vdd sg13_lv_pmos w=420u l=2u ng=84
@@ -38,22 +42,22 @@ xm2_l4 l4 rep_l s_l s_l sg13_lv_pmos w=5.3u l=0.3u ng=1
 * Every NMOS here is 16 um long: at 2 um the units ran up to 16 % above the reference diode
 * wherever the fold nodes sat far from its Vgs, and the mirror 5 % off (operating points of the
 * trim_range deck over the corners and crossings, schematic)
-xda d_h d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
-xma ref d_h vss vss sg13_lv_nmos w=128u l=16u ng=32
-* 78 units: LSB 1.20 to 1.23 mV at tt, 1.14 to 1.16 at ss_cold and 1.43 to 1.47 at ff_hot over the
-* five mismatch samples, range at least 28.52 mV at ss_hot, where the main cell's gm is highest,
-* and 35.21 mV elsewhere (extracted core; signoff sim signoff/upmix.toml trim_range, and
-* crossings/upmix.toml for the crossings). 84 units left ss_hot at 27.3 mV with the wide sinks
-xdr ref ref vss vss sg13_lv_nmos w=39u l=16u ng=78
+xda d_h d_h vss vss sg13_lv_nmos w=256u l=16u ng=64
+xma ref d_h vss vss sg13_lv_nmos w=256u l=16u ng=64
+* The diode and units are 1 um wide a unit, two 0.5 um fingers, for a low Vdsat: at ss_hot the fold
+* nodes sit near 0.27 V, where units of one finger lost 8 % of their current. 78 units give
+* an LSB of 0.93 to 1.20 mV over the corners and crossings (five samples each) and a range of at
+* least 28.90 mV, at ff_low (trim_range bench, extracted core)
+xdr ref ref vss vss sg13_lv_nmos w=78u l=16u ng=156
 
 * binary units, 1/78 of the reference diode each; the fixed unit makes code 32 balanced
-xu0 n0 ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
-xu1 n1 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
-xu2 n2 ref vss vss sg13_lv_nmos w=2u l=16u ng=4
-xu3 n3 ref vss vss sg13_lv_nmos w=4u l=16u ng=8
-xu4 n4 ref vss vss sg13_lv_nmos w=8u l=16u ng=16
-xu5 n5 ref vss vss sg13_lv_nmos w=16u l=16u ng=32
-xuf out_n ref vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+xu0 n0 ref vss vss sg13_lv_nmos w=1u l=16u ng=2
+xu1 n1 ref vss vss sg13_lv_nmos w=2u l=16u ng=4
+xu2 n2 ref vss vss sg13_lv_nmos w=4u l=16u ng=8
+xu3 n3 ref vss vss sg13_lv_nmos w=8u l=16u ng=16
+xu4 n4 ref vss vss sg13_lv_nmos w=16u l=16u ng=32
+xu5 n5 ref vss vss sg13_lv_nmos w=32u l=16u ng=64
+xuf out_n ref vss vss sg13_lv_nmos w=1u l=16u ng=2
 
 * bit inverters, the inputs arrive inverted from the top-level buffers
 xi0p c0 cn0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

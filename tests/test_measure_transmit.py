@@ -9,10 +9,12 @@ from upmix.transmit import (
     available_power_w,
     conversion_gain_db,
     emf_peak_for_dbm,
+    emf_peak_for_output,
     equivalent_offset_mv,
     measure_transmit,
     sideband_frequencies,
     suppression_from_offset_dbc,
+    voltage_gain,
 )
 from upmix.waveform import MeasurementError
 
@@ -103,3 +105,33 @@ def test_window_of_partial_baseband_period_raises():
     time = time_axis()
     with pytest.raises(MeasurementError, match="not a whole number"):
         measure_transmit(time, transmitter(time), 0.0, 95e-9)
+
+
+def test_gain_from_an_offset_step_sets_the_rated_output():
+    # the bench's probe: 10 mV more DC on I over offsets of 9 and -14 mV, at a voltage gain of 1.7
+    time = time_axis()
+    quiet = measure_transmit(time, transmitter(time, 1.7, 9e-3, -14e-3), 0.0, 100e-9)
+    probed = measure_transmit(time, transmitter(time, 1.7, 19e-3, -14e-3), 0.0, 100e-9)
+    gain = voltage_gain(quiet.carrier.phasor, probed.carrier.phasor, 10e-3)
+    assert gain == pytest.approx(1.7, rel=1e-3)
+    assert voltage_gain(probed.carrier.phasor, quiet.carrier.phasor, -10e-3) == pytest.approx(1.7, rel=1e-3)
+
+    # -12 dBm in 50 ohm is 79.43 mV peak
+    assert emf_peak_for_output(1.0) == pytest.approx(0.07943, rel=1e-3)
+    assert emf_peak_for_output(2.0) == pytest.approx(0.07943 / 2, rel=1e-3)
+    emf = emf_peak_for_output(gain)
+    rated = measure_transmit(time, 1.7 * emf / 0.126 * transmitter(time), 0.0, 100e-9)
+    assert rated.upper.power_dbm == pytest.approx(-12.0, abs=0.01)
+
+
+def test_gain_probe_without_a_step_raises():
+    with pytest.raises(MeasurementError):
+        voltage_gain(1e-3 + 0j, 1e-3 + 0j, 10e-3)
+    with pytest.raises(MeasurementError):
+        voltage_gain(0j, 1e-3 + 0j, 0.0)
+    with pytest.raises(MeasurementError):
+        voltage_gain(0j, complex(math.nan, 0), 10e-3)
+    with pytest.raises(MeasurementError):
+        emf_peak_for_output(0.0)
+    with pytest.raises(MeasurementError):
+        emf_peak_for_output(math.nan)

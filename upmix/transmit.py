@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from upmix.spectrum import Tone, dbm_from_watts, measure_tones
+from upmix.spectrum import Tone, dbm_from_watts, measure_tones, watts_from_dbm
 from upmix.waveform import MeasurementError
 
 LO_FREQUENCY = 5.25e9
@@ -31,6 +31,27 @@ def emf_peak_for_dbm(available_dbm: float, source_ohm: float = BASEBAND_SOURCE_O
 
 # 126 mV peak differential EMF from 50 ohm a leg is -17.02 dBm available.
 RATED_AVAILABLE_DBM = dbm_from_watts(available_power_w(RATED_EMF_PEAK_V))
+
+RATED_OUTPUT_DBM = -12.0
+
+
+def voltage_gain(carrier_before: complex, carrier_after: complex, offset_step_v: float) -> float:
+    """Output carrier amplitude per volt of differential baseband DC, from the carrier phasors of
+    two runs whose I offset differs by offset_step_v. A baseband tone of differential EMF A on I
+    and Q then gives an upper sideband of this gain times A."""
+    if not (math.isfinite(offset_step_v) and offset_step_v != 0):
+        raise MeasurementError(f"offset step {offset_step_v!r} V")
+    change = abs(carrier_after - carrier_before)
+    if not (math.isfinite(change) and change > 0):
+        raise MeasurementError(f"carrier change {change!r} V, no gain can be read from it")
+    return change / abs(offset_step_v)
+
+
+def emf_peak_for_output(gain: float, output_dbm: float = RATED_OUTPUT_DBM, load_ohm: float = LOAD_OHM) -> float:
+    """Differential baseband EMF that gives output_dbm of upper sideband at a voltage gain."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"voltage gain {gain!r}")
+    return math.sqrt(2.0 * load_ohm * watts_from_dbm(output_dbm)) / gain
 
 
 def sideband_frequencies(

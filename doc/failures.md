@@ -814,3 +814,59 @@ minimums of 35, 15 and 35 %, because the rules are set for a filled chip. IHP's 
 its metal fill for over 20 minutes on this block and was stopped. The flow script therefore runs the
 kit's full deck without the density rules for drc_violations (0), and runs the density rules alone
 to print density_rules_failed (7), which gates nothing. The filled chip is where they are judged.
+
+## Carrier suppression at the rated output
+
+The cal and function benches read carrier suppression with -17 dBm available a channel, which
+gave -4.2 dBm of upper sideband at tt and about -1.4 dBm at ff_cold (ff, 1.32 V, -20 C), 8 to 11 dB
+above the rated -12 dBm output. They now set each run's baseband for the rated output, from the
+gain of a leak run with 10 mV more DC on I. Read there, the circuit of commit 4648482 gave 31.75
+to 42.44 dBc at ff_cold and 33.84 to 52.81 dBc at ss_cold, five samples each
+(`signoff sim crossings/upmix.toml cal --corner ss_cold,ff_cold`, extracted core).
+
+At the rated output the carrier suppression is 20 log(79.4 mV / (Gv r q)), where Gv is the
+voltage gain to rf_out, q the trim LSB referred to the input and r the residual in LSB (up to half
+an LSB on each axis). The trim range row holds q at 0.875 mV or more, so Gv q must be smallest where
+the gain is highest, and there it was largest. The replica's drive was a divider of vdd, so the
+1.32 V corners carried 10 % more LSB, and at ss_hot the main cell's triode tails raise its gm,
+which set the reference count for the range there. At ff_cold q was 1.25 to 1.28 mV at 15.7 dB
+of gain, so the rated output needed only 35 mV of baseband against up to 0.9 mV of residual.
+
+The first attempt was taken. The replica's drive is now 0.67 and 0.18 of a node made of an NMOS
+Vgs and the bias current over 2 kohm, 213 mV apart at tt. It does not follow vdd, and its two
+terms move against each other with temperature and process. The reference diode, the subtracting
+mirror and the units are twice as wide at 16 um, because at ss_hot the fold nodes sit near 0.27 V,
+where units of one finger lost 8 % of their current. With 78 units the trim_range bench gives
+(extracted core, five samples a corner):
+
+| LSB, mV | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|---|---|---|
+| divider of vdd | 1.20 to 1.23 | 1.14 to 1.16 | 1.43 to 1.47 | 0.92 to 0.94 | 1.25 to 1.28 | 1.14 to 1.16 | 1.15 to 1.20 | 1.46 to 1.49 |
+| Vgs and IR drive | 0.96 to 0.97 | 0.94 to 0.96 | 1.15 to 1.17 | 0.98 to 1.01 | 0.96 to 0.98 | 0.93 to 0.96 | 1.09 to 1.11 | 1.18 to 1.20 |
+
+The least range is 28.90 mV, at ff_low. A drive of the bias current over an rppd alone moved with
+that current's own spread (34 to 79 uA over the corners) and gave a range of 22.7 mV, and a
+cascoded subtracting mirror had too little headroom at these Vgs. A variant that flattens the
+gain instead, with stage 1's and the mixer's load resistors in rsil (whose resistance rises about
+3100 ppm/K) and 3 nH coils in stage 1, gave 9.0 to 12.4 dB over the eight corners (gain bench,
+extracted core, in a copy of the tree). It was not taken, because the DAC met the rows alone and
+the variant moves stage 1's common-mode peak to 5.85 GHz.
+
+## Leakage model of the cal bench off the transistors
+
+With the new DAC, ss_passive_bcs sample 3 still gave 29.24 dBc, although the FSM around the model
+had found the model's best codes. Quiet runs of that sample at its codes, settled, read 3.7 mV
+(0.7 LSB) of carrier at the tap apart from the model, the same at every code near the null. Two
+errors of the bench added up to it. The leak runs read the carrier from 6 ns, before it settled:
+on ss_cold sample 2 a window from 6 ns read 0.63 mV off the settled carrier at rf_out (0.4 LSB),
+one from 16 ns 0.075 mV, and the error is common to every code pair, so it moved the null. Bit 5's
+error came from the unit currents alone, and the major carry was off by more than they show: on
+ss_passive_bcs sample 3 the steps to codes 31 read 1.5 and 3.2 mV off the prediction, while the
+steps to 33 read within 0.06 mV. The leak window now starts at 16 ns, and two more leak runs, at
+codes 31 on each axis, give bit 5's error. The same sample then gives 42.99 dBc.
+
+The function bench sets its tone from the same gain, and its whole-circuit run integrates at
+10 ps against the leak runs' 5 ps. At 10 ps the gain read 0.52 dB lower at ss_cold and 0.23 dB
+higher at ff_hot, and the tone landed 0.67 dB under the rated output at ss_cold, more than the
+0.5 dB the bench allows, so it gave no figure. The function bench's leak runs now integrate at
+its own 10 ps.
