@@ -390,3 +390,10 @@ clone, and a two-tone run of the whole circuit at tt. Rows 23 to 33 are its find
      - Reference at a quarter of rated drive; load resistor 2.5 times longer.
      - gain bench; crossings row
      - met: -3.25 dBm (crossings, extracted core)
+   * - 36
+     - At the rated -12 dBm output carrier suppression fell to 31.75 dBc at ff_cold: the trim LSB
+       peaked where the gain did.
+     - serious
+     - Replica drive not from vdd; leak runs settled, major carry measured.
+     - cal bench; crossings row
+     - met: 39.29 dBc at ff_cold (extracted core)

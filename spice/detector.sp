@@ -79,14 +79,18 @@ xsf bias_en live follow follow sg13_lv_pmos w=80u l=0.2u ng=16 ; own well, weak 
 
 * held sample
 * The NMOS gate edge is slowed and that half is the wider one, so the net charge
-* left on the hold cap is negative (about -0.45 mV), which reads as less leakage.
+* left on the hold cap is negative, which reads as less leakage. Both halves have three
+* fingers: at 1.08 V and -20 C the held node sits near 0.6 V, where the NMOS half is off and
+* the PMOS half has little overdrive, and with one finger each the held sample ended a
+* 40 ns track about 40 mV above a kept trial's level, so the next trial, worse by 50 mV, read
+* lower (function bench at ss_cold).
 xtki track_b det_track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; plain inverter
 xtkn track_b det_track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrtd det_track track_d vss rppd w=0.5u l=40u ; 0.3 ns with the cap below
 xctd track_d vss cap_cmim w=3u l=3u
-xtp follow track_b held vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; passes the top of the range
-xtn follow track_d held vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ; passes the bottom
-xch held vss cap_cmim w=26u l=26u ; 1 pF, pedestal under 0.5 mV
+xtp follow track_b held vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; passes the top of the range
+xtn follow track_d held vss sg13_lv_nmos w=6.6u l=0.13u ng=3 ; passes the bottom
+xch held vss cap_cmim w=26u l=26u ; 1 pF
 
 * preamplifier
 * The live side gets the same 1 pF behind a resistor, so the comparator's kickback

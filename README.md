@@ -43,14 +43,14 @@ beside these, with their plots.
 | offset_after_trim, 5 samples | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | `cal --corner CORNER` |
 | sideband_rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | `cal --corner CORNER` |
 | calibration_time | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
-| conversion_gain | at least 3 dB | 12.84 dB | 10.98 dB | 11.83 dB | extracted core | `gain --corner CORNER` |
-| output_p1db | at least -4 dBm | +2.54 dBm | +0.24 dBm | +3.53 dBm | extracted core | `gain --corner CORNER` |
-| supply_current | at most 26 mA | 23.95 mA | | | extracted core | `current --corner tt` |
+| conversion_gain | at least 3 dB | 12.85 dB | 10.98 dB | 11.84 dB | extracted core | `gain --corner CORNER` |
+| output_p1db | at least -4 dBm | +2.54 dBm | +0.25 dBm | +3.53 dBm | extracted core | `gain --corner CORNER` |
+| supply_current | at most 26 mA | 23.98 mA | | | extracted core | `current --corner tt` |
 | output_return_loss | better than -10 dB, stretch | unmet, -7.62 dB | unmet, -5.88 dB | unmet, -9.00 dB | extracted core | `s22 --corner CORNER` |
 | oip3 | at least +4 dBm | 12.67 dBm | 10.17 dBm | 13.52 dBm | model | `model --corner CORNER` |
 | model_gain_agreement | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | `model_gain --corner CORNER` |
 | bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | schematic | `startup --corner CORNER` |
-| stability | at most 1 mV | 36.8 uV | 35.8 uV | 20.5 uV | extracted core | `stability --corner CORNER` |
+| stability | at most 1 mV | 36.5 uV | 35.8 uV | 20.4 uV | extracted core | `stability --corner CORNER` |
 | fsm_bench | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | `fsm` |
 | fsm_reset | 0 failures | 0 | | | logic, Icarus | `fsm` |
 | fsm_setup_slack | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM | `flow` |
@@ -147,10 +147,11 @@ BENCH --corner CORNER` runs one of these by itself.
 The 25 MHz clock and the active-low reset go to the FSM (rtl/cal_fsm.sv), which drives the code and
 detector inputs. From reset release until cal_done the LO and the baseband source must be on, with
 the source at its normal common mode and DC offset but carrying no signal. The detector is not
-selective, and a rated baseband tone looks to it like about 126 LSB of leakage, beyond the range of
-both detector gains, so every trial would be undone and the codes would stay at 32. The codes are
-not corrected after cal_done, and they hold the carrier down only near the supply and temperature
-at which they were found, so a reset pulse repeats the calibration once either has moved.
+selective, and a baseband tone at the rated output looks to it like 30 to 65 LSB of leakage over
+the corners, beyond the range of both detector gains, so every trial would be undone and the codes
+would stay at 32. The codes are not corrected after cal_done, and they hold the carrier down only
+near the supply and temperature at which they were found, so a reset pulse repeats the
+calibration once either has moved.
 
 ## Files
 

@@ -93,17 +93,19 @@ Five crossings of the ranges run outside CI (below).
 
 Conversion gain is the upper sideband power in 50 ohm over the available power of one baseband
 channel; the figure over both channels is 3 dB lower. Carrier suppression and sideband rejection
-are read from one spectrum at the rated input. The output P1dB is the output at which the gain of
+are read from one spectrum with the upper sideband at the rated -12 dBm output. The bench sets the
+baseband for it from the gain of the same sample and corner, which a leak run with 10 mV more DC
+on I gives, prints the sideband it reached and fails beyond 0.5 dB from -12 dBm. The output P1dB is the output at which the gain of
 a 50 MHz tone has fallen 1 dB below its gain at a quarter of the rated input. The equivalent
 offset is the differential baseband DC voltage that gives the measured carrier. A figure
 "printed" has no limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain | at least 3 dB | 12.84 dB | 10.98 dB | 11.83 dB | extracted core | gain |
+| Conversion gain | at least 3 dB | 12.85 dB | 10.98 dB | 11.84 dB | extracted core | gain |
 | Conversion gain, each of 5 mismatch samples | at least 3 dB | 12.53 to 13.20 dB | 10.57 to 11.34 dB | 11.54 to 12.10 dB | extracted core | cal |
-| Output P1dB | at least -4 dBm | +2.54 dBm | +0.24 dBm | +3.53 dBm | extracted core | gain |
-| Upper sideband over image, no mismatch | printed | 64.6 dB | 63.4 dB | 66.4 dB | extracted core | gain |
+| Output P1dB | at least -4 dBm | +2.54 dBm | +0.25 dBm | +3.53 dBm | extracted core | gain |
+| Upper sideband over image, no mismatch | printed | 64.6 dB | 63.7 dB | 66.4 dB | extracted core | gain |
 | Sideband rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | cal |
 | Carrier suppression after calibration, 5 samples | at least 35 dBc | 44.71 to 52.60 dBc | 39.46 to 54.53 dBc | 45.12 to 59.76 dBc | extracted core | cal |
 | Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 44.71 dBc | unmet, lowest 39.46 dBc | met, lowest 45.12 dBc | extracted core | cal |
@@ -111,7 +113,7 @@ offset is the differential baseband DC voltage that gives the measured carrier. 
 | Equivalent offset before trim | printed | 5.32 to 9.10 mV | 4.01 to 9.10 mV | 5.98 to 12.36 mV | extracted core | cal |
 | Equivalent offset after trim | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | cal |
 | Trim LSB, I and Q | printed | 1.20 to 1.29 mV | 1.21 to 1.33 mV | 1.38 to 1.49 mV | extracted core | cal |
-| Trim range of the I DAC, 5 samples | at least 28 mV | 37.26 to 38.16 mV | 35.31 to 36.06 mV | 44.31 to 45.65 mV | extracted core | trim_range |
+| Trim range of the I DAC, 5 samples | at least 28 mV | 29.80 to 29.91 mV | 29.03 to 29.57 mV | 35.76 to 36.20 mV | extracted core | trim_range |
 | Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 46.81 dBc | 39.50 dBc | 49.30 dBc | extracted core | function |
 | Final code against the model's code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | extracted core and model | function |
 | Calibration time from reset release at 25 MHz | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM | model_cal |
@@ -119,10 +121,10 @@ offset is the differential baseband DC voltage that gives the measured carrier. 
 | Model gain against the transistors' | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | model_gain |
 | Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.16 dB | 0.10 dB | 0.19 dB | model and extracted core | twotone |
 | Transistors' OIP3 near 60 and 70 MHz | printed | 12.40 dBm | 10.11 dBm | 13.63 dBm | extracted core | twotone |
-| Supply current, detector disabled | at most 26 mA | 23.95 mA | | | extracted core | current |
+| Supply current, detector disabled | at most 26 mA | 23.98 mA | | | extracted core | current |
 | Output return loss at 5.25 GHz, stretch | better than -10 dB | unmet, -7.62 dB | unmet, -5.88 dB | unmet, -9.00 dB | extracted core | s22 |
 | Bias start-up after a 100 us ramp, over forced start, -20 and 85 C | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic | startup |
-| Stability, largest tone after a kick | at most 1 mV | 36.8 uV | 35.8 uV | 20.5 uV | extracted core | stability |
+| Stability, largest tone after a kick | at most 1 mV | 36.5 uV | 35.8 uV | 20.4 uV | extracted core | stability |
 | Detector gain step | 12 to 16 dB | 14.63 dB | | | schematic | detector |
 | Detector dead zone, 1 LSB = 1 mV peak at the tap | at most 1 LSB squared | 0.60 | | | schematic | detector |
 | Detector saturation, high and low gain | at least 10 and 50 LSB | 10.63 and 54.26 LSB | | | schematic | detector |
@@ -165,9 +167,12 @@ and ff_hot, against the 10 us limit.
 
 Each trim DAC steers 63 binary units between the two fold nodes of its cell, plus one fixed unit
 to the negative side, so code 32 is balanced and one code moves the equivalent offset by about
-1.2 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
-main cell's device lengths and finger widths, driven by 256 mV from an rppd divider of vdd, so
-the LSB follows the Gm stage and scales with vdd. The DAC reaches the fold nodes through 2.9 kohm
+0.96 mV at tt. Its full scale comes from a replica Gm cell at a fifth of the main cell, with the
+main cell's device lengths and finger widths. The replica is driven by 213 mV at tt, tapped from a
+node that holds an NMOS Vgs plus the bias current over 2 kohm, so the LSB follows the Gm stage
+but not vdd: 0.93 to 1.20 mV over the three corners and five crossings (trim_range bench). The
+carrier suppression at the rated output goes as the gain times the LSB, so the LSB must not rise
+where the gain is highest, at 1.32 V and -20 C. The DAC reaches the fold nodes through 2.9 kohm
 with 0.49 pF to ground on its side, because its own code-dependent capacitance on the fold nodes
 otherwise leaks LO.
 
@@ -226,7 +231,8 @@ polynomial of the baseband, the preamplifier as another on the RF waveform, the 
 the carrier leakage as a phasor per channel with its slope per trim code and each DAC bit's
 error, and the detector with its gain step, dead zone and both saturation levels. Each bench that
 runs it fits these from the path deck (the signal path with its code buffers and wire loads, five
-drive levels at 50 MHz), three leak runs of the whole circuit and the comparator-path deck, at its
+drive levels at 50 MHz), five leak runs of the whole circuit (the reset codes, a step of 8 and the major carry to 31 on
+each axis) and the comparator-path deck, at its
 own corner. The clocking and the decisions are the real FSM in d_cosim.
 
 ![Conversion gain at the rated input, model against the transistors at the three corners](model_gain.png)
@@ -296,10 +302,14 @@ outside CI (configuration crossings/upmix.toml, extracted core): ss_hot (ss, 1.0
 ff_cold (ff, 1.32 V, -20 C), ff_low (ff, 1.08 V, 85 C), ss_passive_bcs (ss, 1.08 V, -20 C, res
 and cap bcs) and ff_passive_wcs (ff, 1.32 V, 85 C, res and cap wcs). The rows are judged as at
 the three corners, and the configuration adds a row of its own, the output P1dB at ss_hot, where
-the Gm stage has least headroom. The table below is from its signal-path benches on the circuit
-of commit a026cd4, `signoff sim crossings/upmix.toml gain current startup
-stability trim_range --corner ...` (five mismatch samples a crossing for trim_range), five runs at
-a time; the detector bench, which `make crossings` also runs, was not run in it.
+the Gm stage has least headroom, and one of carrier suppression under mismatch at ff_cold, where
+the gain is highest. The gain, P1dB, stage 2, headroom, start-up and stability rows below are
+from `signoff sim crossings/upmix.toml gain startup stability --corner ...` on the circuit of
+commit a026cd4, whose trim DAC was still driven from a divider of vdd. The supply current and
+trim rows are from `signoff sim crossings/upmix.toml trim_range current --corner ...` and the
+carrier suppression from `signoff sim crossings/upmix.toml cal --corner ss_passive_bcs,ff_cold`,
+both on commit 66783bf (five mismatch samples a crossing for trim_range and cal). The detector
+bench, which `make crossings` also runs, was not run in either.
 
 | Figure (limit) | ss_hot | ff_cold | ff_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
@@ -307,11 +317,12 @@ a time; the detector bench, which `make crossings` also runs, was not run in it.
 | Output P1dB (at least -4 dBm) | -3.25 | +3.39 | +0.90 | +1.32 | -0.90 |
 | Stage 2 current, mA a side | 6.68 | 6.75 | 7.14 | 6.81 | 7.14 |
 | Vds - Vdsat at the -4 dBm input, M1, tail, sink, V | +0.263, -0.106, -0.004 | -0.003, +0.247, +0.371 | +0.101, -0.071, +0.084 | +0.356, -0.045, +0.072 | -0.099, +0.094, +0.286 |
-| Supply current (at most 26 mA) | 22.92 | 23.02 | 25.09 | 22.75 | 24.94 |
+| Supply current (at most 26 mA) | 22.97 | 23.04 | 25.13 | 22.77 | 24.97 |
 | Bias start-up ratio (0.9 to 1.1), -20 and 85 C | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | Stability (at most 1 mV), uV | 5.4 | 38.3 | 10.2 | 26.2 | 13.0 |
-| Trim range, five samples (at least 28 mV) | 28.52 to 29.17 | 38.53 to 39.67 | 35.21 to 35.81 | 35.63 to 37.19 | 45.25 to 46.13 |
-| Trim LSB, five samples, mV | 0.92 to 0.94 | 1.25 to 1.28 | 1.14 to 1.16 | 1.15 to 1.20 | 1.46 to 1.49 |
+| Trim range, five samples (at least 28 mV) | 30.46 to 31.21 | 29.90 to 30.32 | 28.90 to 29.64 | 33.68 to 34.41 | 36.51 to 37.07 |
+| Trim LSB, five samples, mV | 0.98 to 1.01 | 0.96 to 0.98 | 0.93 to 0.96 | 1.09 to 1.11 | 1.18 to 1.20 |
+| Carrier suppression after calibration at the rated output, five samples (at least 35 dBc) | not run | 39.29 to 47.42 | not run | 38.68 to 43.51 | not run |
 
 Every row is met at every crossing. The output P1dB at ss_hot is 0.75 dB above its row, short of
 the design aim of 1 dB. There the tails are out of saturation even with no signal, because M1
@@ -322,8 +333,11 @@ to saturation, so the stage compresses early, and the P1dB there rests on the mi
 the stage's swing small
 (Design failures, "Output P1dB at ss_hot under a linear reference"). By the headroom sum the tails
 cannot reach saturation at 1.08 V with the input common mode of the ports table. The trim range
-holds at every crossing with 78 reference units, 0.52 mV above its row at ss_hot, where the main
-cell's gm is highest (Design failures, "Trim range short at the low-supply corners"). The earlier
+holds at every crossing with 78 reference units, 0.90 mV above its row at ff_low (Design failures,
+"Carrier suppression at the rated output"). Carrier suppression at the rated output goes as the
+gain times the LSB, which is 2.12 mV at ff_cold and 2.08 mV at ss_passive_bcs (voltage gain from
+the gain row, LSB from the trim row) and at most 1.29 mV at ss_hot, ff_low and ff_passive_wcs,
+so the cal bench was run at the first two only. The earlier
 run of the detector bench at the crossings, under gear at reltol 1e-4 and with its tt level
 limit, gave no figure at ss_hot and ff_low and missed its saturation rows at ff_cold,
 ss_passive_bcs and ff_passive_wcs; it was not repeated here, and its rework in trim codes is open

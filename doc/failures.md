@@ -844,7 +844,11 @@ where units of one finger lost 8 % of their current. With 78 units the trim_rang
 | divider of vdd | 1.20 to 1.23 | 1.14 to 1.16 | 1.43 to 1.47 | 0.92 to 0.94 | 1.25 to 1.28 | 1.14 to 1.16 | 1.15 to 1.20 | 1.46 to 1.49 |
 | Vgs and IR drive | 0.96 to 0.97 | 0.94 to 0.96 | 1.15 to 1.17 | 0.98 to 1.01 | 0.96 to 0.98 | 0.93 to 0.96 | 1.09 to 1.11 | 1.18 to 1.20 |
 
-The least range is 28.90 mV, at ff_low. A drive of the bias current over an rppd alone moved with
+The least range is 28.90 mV, at ff_low. With the bench's leakage model mended (next entry) the cal
+bench gives 39.29 to 47.42 dBc at ff_cold and 38.68 to 43.51 dBc at ss_passive_bcs
+(`signoff sim crossings/upmix.toml cal --corner ss_passive_bcs,ff_cold`, commit 66783bf,
+extracted core), and CITT, CISS and CIFF dBc at tt, ss_cold and ff_hot (clean-clone CI of
+commit 66783bf). A drive of the bias current over an rppd alone moved with
 that current's own spread (34 to 79 uA over the corners) and gave a range of 22.7 mV, and a
 cascoded subtracting mirror had too little headroom at these Vgs. A variant that flattens the
 gain instead, with stage 1's and the mixer's load resistors in rsil (whose resistance rises about
