@@ -26,23 +26,29 @@ triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 ## Results
 
 Every locked row of the specification, with its value at each corner, its source and its run.
-Every figure was read from the run folders of the clean-clone CI of commit b8376e3 on 2026-12-26
-(`bash .ci/run` with an empty HOME), in which both configurations ended SIGNOFF PASS, and the Run
-column gives the bench and corners of `signoff sim signoff/upmix.toml BENCH --corner CORNER`,
-which makes the same run alone. The datasheet (doc/datasheet.md) gives the project's own rows
-beside these, with their plots.
+The figures of the cal, function, model_cal and stability rows were read from the run folders of
+`signoff sim signoff/upmix.toml cal function model_cal stability --corner tt,ss_cold,ff_hot` on
+commit 728d851 on 2026-12-26, and every other figure from the clean-clone CI of commit 66783bf on
+the same day (`bash .ci/run` with an empty HOME). The two commits differ only by the detector's
+track switch, which is three fingers a side in 728d851. Of the other benches only the detector
+bench runs the detector enabled, and the datasheet takes its figures from a run of the same
+circuit. In that CI the mixer core's configuration ended SIGNOFF PASS, and the whole
+circuit's ended SIGNOFF FAIL on its function row at ss_cold alone (34.995 dBc, the codes 1 LSB
+from the model's), which the track switch mends. The Run column gives the bench and corners of
+`signoff sim signoff/upmix.toml BENCH --corner CORNER`, which makes the same run alone. The
+datasheet (doc/datasheet.md) gives the project's own rows beside these, with their plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typ, function | at least 35 dBc | 46.81 dBc | 39.50 dBc | 49.30 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
-| final_code_error | at most 1 LSB | 0 | 1 | 0 | extracted core against the model | `function --corner CORNER` |
-| carrier_suppression, 5 samples | at least 35 dBc | 44.71 to 52.60 dBc | 39.46 to 54.53 dBc | 45.12 to 59.76 dBc | extracted core | `cal --corner CORNER` |
-| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 44.71 | unmet, lowest 39.46 | met, lowest 45.12 | extracted core | `cal --corner CORNER` |
-| carrier_suppression_before_trim, 5 samples | printed | 22.82 to 27.49 dBc | 22.82 to 29.95 dBc | 20.17 to 26.47 dBc | extracted core | `cal --corner CORNER` |
-| offset_before_trim, 5 samples | printed | 5.32 to 9.10 mV | 4.01 to 9.10 mV | 5.98 to 12.36 mV | extracted core | `cal --corner CORNER` |
-| offset_after_trim, 5 samples | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | `cal --corner CORNER` |
-| sideband_rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | `cal --corner CORNER` |
-| calibration_time | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
+| function_typ, function | at least 35 dBc | 42.19 dBc | 43.10 dBc | 44.08 dBc | extracted core, FSM in d_cosim | `function --corner CORNER` |
+| final_code_error | at most 1 LSB | 0 | 0 | 0 | extracted core against the model | `function --corner CORNER` |
+| carrier_suppression, 5 samples | at least 35 dBc | 39.70 to 62.43 dBc | 37.97 to 53.66 dBc | 38.08 to 50.05 dBc | extracted core | `cal --corner CORNER` |
+| carrier_suppression_stretch, 5 samples | at least 45 dBc, stretch | unmet, lowest 39.70 | unmet, lowest 37.97 | unmet, lowest 38.08 | extracted core | `cal --corner CORNER` |
+| carrier_suppression_before_trim, 5 samples | printed | 15.15 to 19.82 dBc | 16.67 to 23.90 dBc | 13.58 to 19.56 dBc | extracted core | `cal --corner CORNER` |
+| offset_before_trim, 5 samples | printed | 5.24 to 9.04 mV | 3.94 to 8.91 mV | 6.12 to 12.32 mV | extracted core | `cal --corner CORNER` |
+| offset_after_trim, 5 samples | printed | 0.04 to 0.52 mV | 0.13 to 0.77 mV | 0.18 to 0.73 mV | extracted core | `cal --corner CORNER` |
+| sideband_rejection, 5 samples | at least 28 dB | 50.06 to 73.88 dB | 49.13 to 62.48 dB | 50.15 to 61.84 dB | extracted core | `cal --corner CORNER` |
+| calibration_time | at most 10 us | 7.99 us | 8.07 us | 7.75 us | model with the FSM in d_cosim | `model_cal --corner CORNER` |
 | conversion_gain | at least 3 dB | 12.85 dB | 10.98 dB | 11.84 dB | extracted core | `gain --corner CORNER` |
 | output_p1db | at least -4 dBm | +2.54 dBm | +0.25 dBm | +3.53 dBm | extracted core | `gain --corner CORNER` |
 | supply_current | at most 26 mA | 23.98 mA | | | extracted core | `current --corner tt` |
@@ -50,7 +56,7 @@ beside these, with their plots.
 | oip3 | at least +4 dBm | 12.67 dBm | 10.17 dBm | 13.52 dBm | model | `model --corner CORNER` |
 | model_gain_agreement | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | `model_gain --corner CORNER` |
 | bias_startup | 0.9 to 1.1 | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | 1.000 at -20 and 85 C | schematic | `startup --corner CORNER` |
-| stability | at most 1 mV | 36.5 uV | 35.8 uV | 20.4 uV | extracted core | `stability --corner CORNER` |
+| stability | at most 1 mV | 41.2 uV | 36.0 uV | 20.3 uV | extracted core | `stability --corner CORNER` |
 | fsm_bench | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | `fsm` |
 | fsm_reset | 0 failures | 0 | | | logic, Icarus | `fsm` |
 | fsm_setup_slack | at least 0 ns | 9.895 ns, worst of slow and fast | | | routed FSM | `flow` |
@@ -98,39 +104,41 @@ outside CI; its figures are in the datasheet's crossings section. The Gm stage's
 
 ## Run times
 
-Wall time of each run in the clean-clone CI of commit b8376e3 on 2026-12-26 (`bash .ci/run` with
-an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run, the flow on one core), so
-each is also the run's CPU minutes under the load of that run, read from the run folders' file
-times. Extracted core wherever a bench holds the mixer core.
+Wall time of each run in the clean-clone CI of commit 66783bf on 2026-12-26 (`bash .ci/run` with
+an empty HOME, 8 cores, eight runs at a time, one ngspice thread a run, the flow on one core), read
+from the run folders' file times. For its first 22 minutes five cal runs of the crossings and up
+to six other runs shared the machine with it, and two runs for most of the rest, so these wall
+times are above the runs' own CPU minutes, most of all for function and the tt cal samples.
+Extracted core wherever a bench holds the mixer core.
 
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Wall minutes |
 |---|---|---|
-| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 7.2 to 7.6 a sample (leak decks, comparator-path deck, FSM around the model, transmit run): 111.1 |
-| function | tt, ss_cold, ff_hot | 19.8, 20.1, 20.1 (leak decks, comparator-path deck, 1.315 us of the whole circuit): 60.0 |
-| twotone | tt, ss_cold, ff_hot | 6.9, 6.8, 6.8 (whole circuit at 2.5 ps, and the model): 20.5 |
-| model_cal | tt, ss_cold, ff_hot | 5.3, 5.3, 5.3 (leak decks, comparator-path deck, FSM around the model): 15.9 |
-| gain | tt, ss_cold, ff_hot | 5.1, 5.1, 5.2: 15.4 |
-| stability | tt, ss_cold, ff_hot | 3.6, 3.7, 3.8: 11.1 |
-| model_gain | tt, ss_cold, ff_hot | 3.7, 3.6, 3.6 (path deck, whole-circuit gain deck, model): 10.9 |
-| detector | tt | 7.3 |
-| model | tt, ss_cold, ff_hot | 2.1, 2.0, 2.0 (path deck, model two-tone): 6.1 |
-| flow | one run, no corners | 4.4 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
-| current, fsm, s22, startup | | 0.8, 0.7, 0.2 and 0.1: 1.8 |
-| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | under 0.1 a run (operating points of the I cell with its DAC): 0.8 |
-| planted faults (startup, degeneration, FSM) | | 247 s of wall time in all |
+| cal | five mismatch samples at each of tt, ss_cold, ff_hot | 9.6 to 21.4 a sample (six leak decks, comparator-path deck, FSM around the model, transmit run): 225.2 |
+| function | tt, ss_cold, ff_hot | 38.7, 38.8, 37.6 (leak decks, comparator-path deck, 1.315 us of the whole circuit): 115.1 |
+| twotone | tt, ss_cold, ff_hot | 8.5, 8.5, 8.4 (whole circuit at 2.5 ps, and the model): 25.5 |
+| model_cal | tt, ss_cold, ff_hot | 7.2, 7.1, 7.2 (leak decks, comparator-path deck, FSM around the model): 21.5 |
+| gain | tt, ss_cold, ff_hot | 6.4, 6.4, 6.5: 19.4 |
+| stability | tt, ss_cold, ff_hot | 5.2, 5.3, 4.9: 15.5 |
+| model_gain | tt, ss_cold, ff_hot | 4.3, 4.4, 4.9 (path deck, whole-circuit gain deck, model): 13.7 |
+| detector | tt | 7.9 |
+| model | tt, ss_cold, ff_hot | 2.2, 2.2, 2.2 (path deck, model two-tone): 6.5 |
+| flow | one run, no corners | 5.8 (the OpenROAD flow, the kit's DRC and density decks, timing at slow and fast) |
+| current, fsm, s22, startup | | 0.8, 0.9, 0.3 and 0.1: 2.1 |
+| trim_range | five mismatch samples at each of tt, ss_cold, ff_hot | under 0.1 a run (operating points of the I cell with its DAC): 0.9 |
+| planted faults (startup, degeneration, FSM) | | 252 s of wall time in all |
 
-The sign-off runs add up to 265 CPU minutes against the plan's 360, and `bash .ci/run` took
-40 min 45 s of wall time (272 CPU minutes of user and system time, `/usr/bin/time -v`) against the
-plan's 60 minutes and the specification's aim of 30, which stays open in signoff/pending
-(ci_time); the spec check took 36 min 18 s. On a machine of 2 cores, whose 120 minutes hold about
-220 CPU minutes of sign-off runs, these 265 would not fit. The same benches took 234 CPU minutes
-in the clean-clone CI of commit 454c815 (35 min 9 s), on a circuit whose decks differ from this
-one's by the preamplifier's reference, the bias block's areas, the fold sinks, the trim DAC's
-replica and the mixer load resistor; the cause of the 13 % was not traced. An earlier clean-clone
-CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's trtol of 1, took 630 CPU
-minutes and 97 minutes of wall time; Design failures, "CI over its time" and "Steps rejected under
-gear and under XSPICE's trtol", give the causes and the cuts. `signoff sim signoff/upmix.toml
-BENCH --corner CORNER` runs one of these by itself.
+`bash .ci/run` took 65 min 10 s of wall time there, and 399 CPU minutes of user and system time
+(`/usr/bin/time -v`), against the plan's 60 minutes and 360 CPU minutes and the specification's
+aim of 30 minutes, which stays open in signoff/pending (ci_time). The clean-clone CI of commit
+b8376e3, alone on the machine, took 40 min 45 s and 272 CPU minutes. Of the difference, the cal
+bench's leak decks grew from three runs of 11.8 ns to six of 21.8 ns (Design failures, "Leakage
+model of the cal bench off the transistors"), about 2.3 CPU minutes more a cal sample and a
+model_cal run; the rest was not separated from the load beside it. On a machine of 2 cores,
+whose 120 minutes hold about 220 CPU minutes of sign-off runs, these would not fit. An earlier
+clean-clone CI, with the whole-circuit decks under gear at reltol 1e-4 and XSPICE's trtol of 1,
+took 630 CPU minutes and 97 minutes of wall time; Design failures, "CI over its time" and "Steps
+rejected under gear and under XSPICE's trtol", give the causes and the cuts. `signoff sim
+signoff/upmix.toml BENCH --corner CORNER` runs one of these by itself.
 
 ## Ports of tx_top
 

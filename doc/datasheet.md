@@ -7,18 +7,20 @@ baseband DC offset of each Gilbert cell with a 6-bit DAC until an on-chip detect
 carrier, then disables the detector and holds the codes. The Gm stages are linearised by
 triode-region MOS degeneration (a = 1 + beta1/(4 beta2)).
 
-At the typical corner it gives 12.8 dB of conversion gain, +2.5 dBm output P1dB and 45 to 53 dBc
-of carrier suppression after calibration under mismatch, from 24.0 mA at 1.2 V with the detector
-off.
-The calibration ends 8.0 us after reset release.
+At the typical corner it gives 12.8 dB of conversion gain, +2.5 dBm output P1dB and 39.7 to 62.4
+dBc of carrier suppression at the rated -12 dBm output after calibration under mismatch, from
+24.0 mA at 1.2 V with the detector off. The calibration ends 8.0 us after reset release.
 
 Every figure here names its run and its source. "Extracted core" is the whole circuit with the
 mixer core's C extraction and every other block's schematic (transistors with the kit's junction
 areas, and estimated wire loads on the top-level nets). "Schematic" is a block without the mixer
 core. "Model" is the Verilog-A model (model/upmix_tx.va), whose parameters each model bench fits
-from short block decks on the extracted core at its own corner. Unless a figure says otherwise it
-comes from the clean-clone CI of commit b8376e3 on 2026-12-26 (`bash .ci/run` with an empty
-HOME), and `signoff sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
+from short block decks on the extracted core at its own corner. The figures of the cal, function,
+model_cal, stability and detector benches come from `signoff sim signoff/upmix.toml BENCH --corner
+...` on the circuit of commit 728d851, and unless a figure says otherwise every other one from the
+clean-clone CI of commit 66783bf on 2026-12-26 (`bash .ci/run` with an empty HOME), whose circuit
+differs only by the detector's track switch, three fingers a side in 728d851 against one. `signoff
+sim signoff/upmix.toml BENCH --corner CORNER` makes the same run alone.
 
 ## Block diagram
 
@@ -103,20 +105,20 @@ offset is the differential baseband DC voltage that gives the measured carrier. 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | Conversion gain | at least 3 dB | 12.85 dB | 10.98 dB | 11.84 dB | extracted core | gain |
-| Conversion gain, each of 5 mismatch samples | at least 3 dB | 12.53 to 13.20 dB | 10.57 to 11.34 dB | 11.54 to 12.10 dB | extracted core | cal |
+| Conversion gain, each of 5 mismatch samples | at least 3 dB | 12.78 to 13.06 dB | 10.85 to 11.26 dB | 11.74 to 11.95 dB | extracted core | cal |
 | Output P1dB | at least -4 dBm | +2.54 dBm | +0.25 dBm | +3.53 dBm | extracted core | gain |
 | Upper sideband over image, no mismatch | printed | 64.6 dB | 63.7 dB | 66.4 dB | extracted core | gain |
-| Sideband rejection, 5 samples | at least 28 dB | 50.10 to 74.18 dB | 48.56 to 60.39 dB | 50.43 to 62.03 dB | extracted core | cal |
-| Carrier suppression after calibration, 5 samples | at least 35 dBc | 44.71 to 52.60 dBc | 39.46 to 54.53 dBc | 45.12 to 59.76 dBc | extracted core | cal |
-| Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 44.71 dBc | unmet, lowest 39.46 dBc | met, lowest 45.12 dBc | extracted core | cal |
-| Carrier suppression before trim (codes 32, 32) | printed | 22.82 to 27.49 dBc | 22.82 to 29.95 dBc | 20.17 to 26.47 dBc | extracted core | cal |
-| Equivalent offset before trim | printed | 5.32 to 9.10 mV | 4.01 to 9.10 mV | 5.98 to 12.36 mV | extracted core | cal |
-| Equivalent offset after trim | printed | 0.30 to 0.73 mV | 0.24 to 1.34 mV | 0.13 to 0.70 mV | extracted core | cal |
-| Trim LSB, I and Q | printed | 1.20 to 1.29 mV | 1.21 to 1.33 mV | 1.38 to 1.49 mV | extracted core | cal |
+| Sideband rejection, 5 samples | at least 28 dB | 50.06 to 73.88 dB | 49.13 to 62.48 dB | 50.15 to 61.84 dB | extracted core | cal |
+| Carrier suppression after calibration at the rated output, 5 samples | at least 35 dBc | 39.70 to 62.43 dBc | 37.97 to 53.66 dBc | 38.08 to 50.05 dBc | extracted core | cal |
+| Carrier suppression after calibration, stretch | at least 45 dBc | unmet, lowest 39.70 dBc | unmet, lowest 37.97 dBc | unmet, lowest 38.08 dBc | extracted core | cal |
+| Carrier suppression before trim (codes 32, 32), rated output | printed | 15.15 to 19.82 dBc | 16.67 to 23.90 dBc | 13.58 to 19.56 dBc | extracted core | cal |
+| Equivalent offset before trim | printed | 5.24 to 9.04 mV | 3.94 to 8.91 mV | 6.12 to 12.32 mV | extracted core | cal |
+| Equivalent offset after trim | printed | 0.04 to 0.52 mV | 0.13 to 0.77 mV | 0.18 to 0.73 mV | extracted core | cal |
+| Trim LSB, I and Q | printed | 0.94 to 0.99 mV | 0.93 to 1.02 mV | 1.10 to 1.17 mV | extracted core | cal |
 | Trim range of the I DAC, 5 samples | at least 28 mV | 29.80 to 29.91 mV | 29.03 to 29.57 mV | 35.76 to 36.20 mV | extracted core | trim_range |
-| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 46.81 dBc | 39.50 dBc | 49.30 dBc | extracted core | function |
-| Final code against the model's code | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | extracted core and model | function |
-| Calibration time from reset release at 25 MHz | at most 10 us | 7.83 us | 7.83 us | 7.99 us | model with the FSM | model_cal |
+| Whole circuit with the FSM in d_cosim, carrier suppression | at least 35 dBc | 42.19 dBc | 43.10 dBc | 44.08 dBc | extracted core | function |
+| Final code against the model's code | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted core and model | function |
+| Calibration time from reset release at 25 MHz | at most 10 us | 7.99 us | 8.07 us | 7.75 us | model with the FSM | model_cal |
 | Output IP3, tones at 6 and 7 MHz | at least +4 dBm | 12.67 dBm | 10.17 dBm | 13.52 dBm | model | model |
 | Model gain against the transistors' | at most 1 dB | 0.19 dB | 0.65 dB | 0.18 dB | model and extracted core | model_gain |
 | Model OIP3 against the transistors' two-tone near 60 and 70 MHz | at most 2 dB | 0.16 dB | 0.10 dB | 0.19 dB | model and extracted core | twotone |
@@ -124,12 +126,12 @@ offset is the differential baseband DC voltage that gives the measured carrier. 
 | Supply current, detector disabled | at most 26 mA | 23.98 mA | | | extracted core | current |
 | Output return loss at 5.25 GHz, stretch | better than -10 dB | unmet, -7.62 dB | unmet, -5.88 dB | unmet, -9.00 dB | extracted core | s22 |
 | Bias start-up after a 100 us ramp, over forced start, -20 and 85 C | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | schematic | startup |
-| Stability, largest tone after a kick | at most 1 mV | 36.5 uV | 35.8 uV | 20.4 uV | extracted core | stability |
+| Stability, largest tone after a kick | at most 1 mV | 41.2 uV | 36.0 uV | 20.3 uV | extracted core | stability |
 | Detector gain step | 12 to 16 dB | 14.63 dB | | | schematic | detector |
-| Detector dead zone, 1 LSB = 1 mV peak at the tap | at most 1 LSB squared | 0.60 | | | schematic | detector |
+| Detector dead zone, 1 LSB = 1 mV peak at the tap | at most 1 LSB squared | 0.65 | | | schematic | detector |
 | Detector saturation, high and low gain | at least 10 and 50 LSB | 10.63 and 54.26 LSB | | | schematic | detector |
 | Detector load on each stage 2 drain, enabled and disabled | at most 15 fF | 12.42 and 12.28 fF | | | schematic | detector |
-| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 2.42 and 12.37 | 2.97 and 13.90 | 2.58 and 12.90 | detector and leak decks, extracted core | model_cal |
+| Detector window in trim codes, high and low gain | printed (plan: 10 and 50) | 3.07 and 15.66 | 3.79 and 17.73 | 3.23 and 16.16 | detector and leak decks, extracted core | model_cal |
 | Mixer core Gm cell transconductance | 0.47 to 0.6 mS | 0.537 mS | 0.486 mS | 0.595 mS | extracted | gm (signoff/mixer_core.toml) |
 | Mixer core DRC, LVS and extraction | clean and matched | passed, 1419 um2 | | | extracted | signoff run signoff/mixer_core.toml |
 | FSM self-checking bench around the model | 0 failures | 0 of 245 cases, 49 listed misses | | | logic and model | fsm |
@@ -162,7 +164,7 @@ The codes are found at the supply and temperature of the calibration and are not
 afterwards. A later change of either moves the carrier off its null and can take the carrier
 suppression below 35 dBc, so the calibration is repeated (a reset pulse) after the supply or the
 temperature has moved.
-The model with the FSM in d_cosim ends 7.83, 7.83 and 7.99 us after reset release at tt, ss_cold
+The model with the FSM in d_cosim ends 7.99, 8.07 and 7.75 us after reset release at tt, ss_cold
 and ff_hot, against the 10 us limit.
 
 Each trim DAC steers 63 binary units between the two fold nodes of its cell, plus one fixed unit
@@ -184,8 +186,8 @@ common mode of the two stages has no high-Q loop to oscillate in. The follower t
 hold capacitor settles the held node within 0.5 mV in the 35 ns track pulse.
 
 The function bench runs the last calibration steps on the whole circuit with the FSM in d_cosim,
-from the model's codes with Q moved 2 LSB away. At tt the trial at Q code 51 is undone, 47 is
-kept, and 46 and 48 are undone, so the codes end at the model's 22 and 47.
+from the model's codes with Q moved 2 LSB away. At tt the trial at Q code 55 is undone, 51 is
+kept, and 50 and 52 are undone, so the codes end at the model's 19 and 51.
 
 ![Last calibration steps at tt: code_q, and the detector's square-law output (live) and held sample with each strobe's decision](calibration.png)
 
@@ -365,11 +367,12 @@ printed no figure and exited 1. The unit tests remove each report the script rea
 ## Open items
 
 The open items and their reasons are in signoff/pending, which CI prints. In short: the carrier
-suppression stretch row is unmet at tt and ss_cold and the output return loss stretch at every
-corner; the detector's window is 2.4 to 3.0 codes in high gain and 12.4 to 13.9 codes in low gain
+suppression stretch row is unmet at the rated output at every corner, as is the output return
+loss stretch; the detector's window is 3.1 to 3.8 codes in high gain and 15.7 to 17.7 codes in low gain
 against the plan's 10 and 50, its comparator's offset and level limit are typed from tt runs, and
 its square law adds both sides; the Gm stage's tails are out of saturation at ss_hot even with no
 signal, and the tails or M1 lack headroom at the -4 dBm input at some corners and crossings, so
 the output P1dB at ss_hot is 0.75 dB above its row against the 1 dB aimed at; stage 2's current
 spreads +35 % from tt at ff_hot against the plan's 25 %; CI takes longer than the specification's
-aim of 30 minutes; and the 2.4 GHz path is not built.
+aim of 30 minutes and, with other runs beside it, than the plan's 60; and the 2.4 GHz path is not
+built.

@@ -847,8 +847,8 @@ where units of one finger lost 8 % of their current. With 78 units the trim_rang
 The least range is 28.90 mV, at ff_low. With the bench's leakage model mended (next entry) the cal
 bench gives 39.29 to 47.42 dBc at ff_cold and 38.68 to 43.51 dBc at ss_passive_bcs
 (`signoff sim crossings/upmix.toml cal --corner ss_passive_bcs,ff_cold`, commit 66783bf,
-extracted core), and CITT, CISS and CIFF dBc at tt, ss_cold and ff_hot (clean-clone CI of
-commit 66783bf). A drive of the bias current over an rppd alone moved with
+extracted core), and at least 39.70, 37.97 and 38.08 dBc at tt, ss_cold and ff_hot (clean-clone
+CI of commit 66783bf). A drive of the bias current over an rppd alone moved with
 that current's own spread (34 to 79 uA over the corners) and gave a range of 22.7 mV, and a
 cascoded subtracting mirror had too little headroom at these Vgs. A variant that flattens the
 gain instead, with stage 1's and the mixer's load resistors in rsil (whose resistance rises about
@@ -874,3 +874,19 @@ The function bench sets its tone from the same gain, and its whole-circuit run i
 higher at ff_hot, and the tone landed 0.67 dB under the rated output at ss_cold, more than the
 0.5 dB the bench allows, so it gave no figure. The function bench's leak runs now integrate at
 its own 10 ps.
+
+## Held sample short of a kept trial at ss_cold
+
+At the rated output the function bench at ss_cold read 34.995 dBc, under its 35 dBc row, with the
+codes 1 LSB from the model's (Q 50 against 51; clean-clone CI of commit 66783bf, extracted core).
+Its strobes show why. After the trial at Q 51 was kept, the 40 ns track slot took the held sample
+from 748 mV only to 605 mV, still falling, so the trial at Q 50, whose square-law level was 50 mV
+above that at 51, read lower on both strobes. At 1.08 V and -20 C the held node sits near 0.6 V,
+where the NMOS half of the track switch is off and the 2 um PMOS half has little overdrive, about
+20 ns with the 1 pF hold capacitor. Both halves now have three fingers (6 and 6.6 um), so the net
+charge left on the hold capacitor keeps its sign. The held sample then settles at 567.5 mV, the
+trials at 50 and 52 are undone, and the run ends at the model's codes at 43.10 dBc
+(`signoff sim signoff/upmix.toml function --corner ss_cold` in a copy of the tree with the wider
+switch). The detector bench at tt gives a dead zone of 0.65 LSB squared against 0.60 before.
+The earlier clean-clone CIs ended 1 LSB off at ss_cold as well, read at -17 dBm available a
+channel, where the carrier suppression still had 4.5 dB over its row.
